@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all setup build netlists rtl schematics plots test tcltest signoff clean
+.PHONY: all setup build netlists rtl schematics plots test tcltest signoff crossings clean
 
 # Main run: build everything, then the pattern bench at the typical corner
 all: setup build
@@ -70,8 +70,32 @@ tcltest: $(BUILD)/rtl/sequencer.vvp
 	vvp -n $(BUILD)/rtl/sequencer_tb.vvp | tee $(BUILD)/rtl/sequencer_tb.log
 	grep -q '^failures = 0$$' $(BUILD)/rtl/sequencer_tb.log && grep -q '^unknown_outputs = 0$$' $(BUILD)/rtl/sequencer_tb.log
 
+# Run the configurations side by side, so that neither waits for the other's last bench
 signoff: build
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p $(BUILD)/logs
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "signoff run $$config (log in $(BUILD)/logs/$$name.log)"; \
+	    signoff run $$config > $(BUILD)/logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	for entry in $$pids; do \
+	    wait $${entry%%:*} || status=1; \
+	    echo "==== signoff run signoff/$${entry#*:}.toml"; \
+	    cat $(BUILD)/logs/$${entry#*:}.log; \
+	done; \
+	exit $$status
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSINGS := x_ss_cold_rc_low,x_ff_hot_low_supply,x_ff_hot_rc_high,x_sf,x_fs
+crossings: build
+	@mkdir -p $(BUILD)/crossings
+	signoff sim crossings/iwavehold.toml startup regulator_loop cmfb_loop headroom transmission \
+	    --corner $(CROSSINGS) --out $(BUILD)/crossings/iwavehold | tee $(BUILD)/crossings/iwavehold.log
+	signoff sim crossings/s2i_delay.toml cell_transmission \
+	    --corner $(CROSSINGS) --out $(BUILD)/crossings/s2i_delay | tee $(BUILD)/crossings/s2i_delay.log
+	signoff sim crossings/iwavehold.toml offset --corner ss_cold,ff_hot \
+	    --out $(BUILD)/crossings/offset | tee $(BUILD)/crossings/offset.log
 
 clean:
 	rm -rf $(BUILD)

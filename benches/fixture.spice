@@ -27,15 +27,20 @@ vloadrail vddc load_rail 0
 xload loadp loadn termp termn load_rail vq 0
 + p1 p1_b p1a p1a_b p1b p1b_b p2 p2_b p2a p2a_b p2b p2b_b dump dump_b s2i_delay
 
-* termination, as the next stage's memory A presents it in p1a
-* A lone diode composite would take the whole class AB swing and lift the
-* node far above where a real next stage holds it, so a second composite
-* with both gates parked at vq sits beside it, as the fine composite does.
-xtermpn termp termp 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtermpp termp termp load_rail load_rail sky130_fd_pr__pfet_01v8_lvt L=1 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xtermnn termn termn 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtermnp termn termn load_rail load_rail sky130_fd_pr__pfet_01v8_lvt L=1 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xparkpn termp vq 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xparkpp termp vq load_rail load_rail sky130_fd_pr__pfet_01v8_lvt L=1 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xparknn termn vq 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xparknp termn vq load_rail load_rail sky130_fd_pr__pfet_01v8_lvt L=1 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* termination, three diode-connected composites a side
+* The next stage holds its input node near the quiescent level when it
+* takes a sample at the end of p1b. A lone diode composite let the node
+* rise with the class AB current and took the load copy's memory B PMOS to
+* the edge of saturation, so three composites in parallel stand in for it.
+xtermpn1 termp termp 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtermpp1 termp termp load_rail load_rail sky130_fd_pr__pfet_01v8_lvt L=1 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xtermpn2 termp termp 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtermpp2 termp termp load_rail load_rail sky130_fd_pr__pfet_01v8_lvt L=1 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xtermpn3 termp termp 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtermpp3 termp termp load_rail load_rail sky130_fd_pr__pfet_01v8_lvt L=1 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xtermnn1 termn termn 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtermnp1 termn termn load_rail load_rail sky130_fd_pr__pfet_01v8_lvt L=1 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xtermnn2 termn termn 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtermnp2 termn termn load_rail load_rail sky130_fd_pr__pfet_01v8_lvt L=1 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xtermnn3 termn termn 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtermnp3 termn termn load_rail load_rail sky130_fd_pr__pfet_01v8_lvt L=1 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58

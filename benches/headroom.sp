@@ -19,7 +19,7 @@ vmixn mixn 0 pwl(0 {0.35-va} {tstart+301n} {0.35-va} {tstart+303n} {0.35+va})
 .tran 0.1n {tstart+640n}
 .control
 * devices whose margin counts
-set composites = ( xmacro.xdly.xmcapn.msky130_fd_pr__nfet_01v8_lvt xmacro.xdly.xmcapp.msky130_fd_pr__pfet_01v8_lvt xmacro.xdly.xmfapn.msky130_fd_pr__nfet_01v8_lvt xmacro.xdly.xmfapp.msky130_fd_pr__pfet_01v8_lvt xmacro.xdly.xmcbpn.msky130_fd_pr__nfet_01v8_lvt xmacro.xdly.xmcbpp.msky130_fd_pr__pfet_01v8_lvt xmacro.xdly.xmfbpn.msky130_fd_pr__nfet_01v8_lvt xmacro.xdly.xmfbpp.msky130_fd_pr__pfet_01v8_lvt xmacro.xdly.xmdpn.msky130_fd_pr__nfet_01v8_lvt xmacro.xdly.xmdpp.msky130_fd_pr__pfet_01v8_lvt xmacro.xdly.xmcann.msky130_fd_pr__nfet_01v8_lvt xmacro.xdly.xmcanp.msky130_fd_pr__pfet_01v8_lvt xmacro.xdly.xmfann.msky130_fd_pr__nfet_01v8_lvt xmacro.xdly.xmfanp.msky130_fd_pr__pfet_01v8_lvt xmacro.xdly.xmcbnn.msky130_fd_pr__nfet_01v8_lvt xmacro.xdly.xmcbnp.msky130_fd_pr__pfet_01v8_lvt xmacro.xdly.xmfbnn.msky130_fd_pr__nfet_01v8_lvt xmacro.xdly.xmfbnp.msky130_fd_pr__pfet_01v8_lvt xmacro.xdly.xmdnn.msky130_fd_pr__nfet_01v8_lvt xmacro.xdly.xmdnp.msky130_fd_pr__pfet_01v8_lvt xload.xmcapn.msky130_fd_pr__nfet_01v8_lvt xload.xmcapp.msky130_fd_pr__pfet_01v8_lvt xload.xmfapn.msky130_fd_pr__nfet_01v8_lvt xload.xmfapp.msky130_fd_pr__pfet_01v8_lvt xload.xmcbpn.msky130_fd_pr__nfet_01v8_lvt xload.xmcbpp.msky130_fd_pr__pfet_01v8_lvt xload.xmfbpn.msky130_fd_pr__nfet_01v8_lvt xload.xmfbpp.msky130_fd_pr__pfet_01v8_lvt xload.xmdpn.msky130_fd_pr__nfet_01v8_lvt xload.xmdpp.msky130_fd_pr__pfet_01v8_lvt xload.xmcann.msky130_fd_pr__nfet_01v8_lvt xload.xmcanp.msky130_fd_pr__pfet_01v8_lvt xload.xmfann.msky130_fd_pr__nfet_01v8_lvt xload.xmfanp.msky130_fd_pr__pfet_01v8_lvt xload.xmcbnn.msky130_fd_pr__nfet_01v8_lvt xload.xmcbnp.msky130_fd_pr__pfet_01v8_lvt xload.xmfbnn.msky130_fd_pr__nfet_01v8_lvt xload.xmfbnp.msky130_fd_pr__pfet_01v8_lvt xload.xmdnn.msky130_fd_pr__nfet_01v8_lvt xload.xmdnp.msky130_fd_pr__pfet_01v8_lvt xtermpn.msky130_fd_pr__nfet_01v8_lvt xtermnn.msky130_fd_pr__nfet_01v8_lvt xtermpp.msky130_fd_pr__pfet_01v8_lvt xtermnp.msky130_fd_pr__pfet_01v8_lvt xparkpn.msky130_fd_pr__nfet_01v8_lvt xparkpp.msky130_fd_pr__pfet_01v8_lvt xparknn.msky130_fd_pr__nfet_01v8_lvt xparknp.msky130_fd_pr__pfet_01v8_lvt )
+set composites = ( xmacro.xdly.xmcapn.msky130_fd_pr__nfet_01v8_lvt xmacro.xdly.xmcapp.msky130_fd_pr__pfet_01v8_lvt xmacro.xdly.xmfapn.msky130_fd_pr__nfet_01v8_lvt xmacro.xdly.xmfapp.msky130_fd_pr__pfet_01v8_lvt xmacro.xdly.xmcbpn.msky130_fd_pr__nfet_01v8_lvt xmacro.xdly.xmcbpp.msky130_fd_pr__pfet_01v8_lvt xmacro.xdly.xmfbpn.msky130_fd_pr__nfet_01v8_lvt xmacro.xdly.xmfbpp.msky130_fd_pr__pfet_01v8_lvt xmacro.xdly.xmdpn.msky130_fd_pr__nfet_01v8_lvt xmacro.xdly.xmdpp.msky130_fd_pr__pfet_01v8_lvt xmacro.xdly.xmcann.msky130_fd_pr__nfet_01v8_lvt xmacro.xdly.xmcanp.msky130_fd_pr__pfet_01v8_lvt xmacro.xdly.xmfann.msky130_fd_pr__nfet_01v8_lvt xmacro.xdly.xmfanp.msky130_fd_pr__pfet_01v8_lvt xmacro.xdly.xmcbnn.msky130_fd_pr__nfet_01v8_lvt xmacro.xdly.xmcbnp.msky130_fd_pr__pfet_01v8_lvt xmacro.xdly.xmfbnn.msky130_fd_pr__nfet_01v8_lvt xmacro.xdly.xmfbnp.msky130_fd_pr__pfet_01v8_lvt xmacro.xdly.xmdnn.msky130_fd_pr__nfet_01v8_lvt xmacro.xdly.xmdnp.msky130_fd_pr__pfet_01v8_lvt xload.xmcapn.msky130_fd_pr__nfet_01v8_lvt xload.xmcapp.msky130_fd_pr__pfet_01v8_lvt xload.xmfapn.msky130_fd_pr__nfet_01v8_lvt xload.xmfapp.msky130_fd_pr__pfet_01v8_lvt xload.xmcbpn.msky130_fd_pr__nfet_01v8_lvt xload.xmcbpp.msky130_fd_pr__pfet_01v8_lvt xload.xmfbpn.msky130_fd_pr__nfet_01v8_lvt xload.xmfbpp.msky130_fd_pr__pfet_01v8_lvt xload.xmdpn.msky130_fd_pr__nfet_01v8_lvt xload.xmdpp.msky130_fd_pr__pfet_01v8_lvt xload.xmcann.msky130_fd_pr__nfet_01v8_lvt xload.xmcanp.msky130_fd_pr__pfet_01v8_lvt xload.xmfann.msky130_fd_pr__nfet_01v8_lvt xload.xmfanp.msky130_fd_pr__pfet_01v8_lvt xload.xmcbnn.msky130_fd_pr__nfet_01v8_lvt xload.xmcbnp.msky130_fd_pr__pfet_01v8_lvt xload.xmfbnn.msky130_fd_pr__nfet_01v8_lvt xload.xmfbnp.msky130_fd_pr__pfet_01v8_lvt xload.xmdnn.msky130_fd_pr__nfet_01v8_lvt xload.xmdnp.msky130_fd_pr__pfet_01v8_lvt xtermpn1.msky130_fd_pr__nfet_01v8_lvt xtermpp1.msky130_fd_pr__pfet_01v8_lvt xtermpn2.msky130_fd_pr__nfet_01v8_lvt xtermpp2.msky130_fd_pr__pfet_01v8_lvt xtermpn3.msky130_fd_pr__nfet_01v8_lvt xtermpp3.msky130_fd_pr__pfet_01v8_lvt xtermnn1.msky130_fd_pr__nfet_01v8_lvt xtermnp1.msky130_fd_pr__pfet_01v8_lvt xtermnn2.msky130_fd_pr__nfet_01v8_lvt xtermnp2.msky130_fd_pr__pfet_01v8_lvt xtermnn3.msky130_fd_pr__nfet_01v8_lvt xtermnp3.msky130_fd_pr__pfet_01v8_lvt )
 set others = ( xmacro.xreg.xm17.msky130_fd_pr__pfet_01v8 xmacro.xgm.xmta.msky130_fd_pr__pfet_01v8 xmacro.xgm.xmtb.msky130_fd_pr__pfet_01v8 xmacro.xgm.xmia.msky130_fd_pr__pfet_01v8_lvt xmacro.xgm.xmib.msky130_fd_pr__pfet_01v8_lvt xmacro.xgm.xmsa.msky130_fd_pr__pfet_01v8_lvt xmacro.xgm.xmsb.msky130_fd_pr__pfet_01v8_lvt xmacro.xgm.xmna.msky130_fd_pr__nfet_01v8_lvt xmacro.xgm.xmnb.msky130_fd_pr__nfet_01v8_lvt xmacro.xgm.xmka.msky130_fd_pr__nfet_01v8 xmacro.xgm.xmkb.msky130_fd_pr__nfet_01v8 )
 foreach device $composites $others
   save @m.{$device}[vds] @m.{$device}[vdsat]
@@ -27,15 +27,10 @@ end
 save v(vddc) v(vq) v(p1b) v(p2b) v(supply)
 run
 
-* check that the bias and the rail came up
-meas tran vddc_v avg v(vddc) from=300n to=350n
-meas tran vq_v avg v(vq) from=300n to=350n
-if vddc_v < 0.8
-  echo "Error: composite rail did not come up"
-end
-if vq_v < 0.3
-  echo "Error: bias reference did not come up"
-end
+* write the rail and reference for the alive check
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(vddc) v(vq)
 
 * take the least margin at the ends of p1b and p2b, holding +2J and -2J
 let margin_v = 10

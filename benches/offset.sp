@@ -17,15 +17,6 @@ vmixn mixn 0 0.35
 save v(p1b) v(vddc) v(vq) v(xmacro.ij) i(vgmp) i(vgmn) i(vloadp) i(vloadn)
 run
 
-* check that the bias and the rail came up
-meas tran vddc_v avg v(vddc) from=300n to=350n
-meas tran vq_v avg v(vq) from=300n to=350n
-if vddc_v < 0.8
-  echo "Error: composite rail did not come up"
-end
-if vq_v < 0.3
-  echo "Error: bias reference did not come up"
-end
 
 * write the currents for the sample script
 let iinp = i(vgmp)

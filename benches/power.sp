@@ -24,15 +24,10 @@ vmixn mixn 0 sin(0.35 {-va} {fsig} 0 0 0)
 save v(vddc) v(vq) v(ready) v(supply) i(vsupply) i(vloadrail)
 run
 
-* check that the macro woke up
-meas tran vddc_v avg v(vddc) from=600n to=700n
-meas tran vq_v avg v(vq) from=600n to=700n
-if vddc_v < 0.8
-  echo "Error: composite rail did not come up"
-end
-if vq_v < 0.3
-  echo "Error: bias reference did not come up"
-end
+* write the rail and reference for the alive check
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(vddc) v(vq)
 
 * supply power less the load copy's rail
 meas tran supply_a avg i(vsupply) from=700n to=1233.3n

@@ -22,8 +22,13 @@ vmixn mixn 0 0.35
 
 .tran 0.1n 1000n
 .control
-save i(vsupply) i(vloadrail) v(vddc) v(ready)
+save i(vsupply) i(vloadrail) v(vddc) v(ready) v(vdd) v(clk)
 run
+
+* write the supply and clock for the powered-down check
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(vdd) v(clk)
 meas tran supply_a avg i(vsupply) from=500n to=1000n
 meas tran load_a avg i(vloadrail) from=500n to=1000n
 meas tran vddc_v max v(vddc) from=500n to=1000n

@@ -2,12 +2,12 @@
 # Bench post-processing
 
 set script_folder [file dirname [file normalize [info script]]]
-foreach part {waves samples spectrum metrics} {
+foreach part {waves samples spectrum metrics alive} {
     source [file join $script_folder $part.tcl]
 }
 
 proc usage {} {
-    return "usage: tclsh scripts/measure.tcl pattern|transmission|thd|offset|wake FILE ?-option value ...?"
+    return "usage: tclsh scripts/measure.tcl pattern|transmission|thd|offset|wake|alive|asleep FILE ?-option value ...?"
 }
 
 proc figure {name value} {
@@ -23,7 +23,7 @@ proc parse_options {arguments} {
     set options [dict create \
         phase p1b outp ioutp outn ioutn inp iinp inn iinn en en ready ready \
         fullscale 30e-6 j 15e-6 threshold {} warmup 0 before 0.2e-9 \
-        count 32 bin 3 plus {} minus {} tolerance 1e-9]
+        count 32 bin 3 plus {} minus {} tolerance 1e-9 rail 0.8 reference 0.3]
     if {[llength $arguments] % 2 != 0} {
         error "options come in pairs: $arguments"
     }
@@ -34,7 +34,7 @@ proc parse_options {arguments} {
         }
         dict set options $name $value
     }
-    foreach name {fullscale j warmup before count bin tolerance} {
+    foreach name {fullscale j warmup before count bin tolerance rail reference} {
         if {![string is double -strict [dict get $options $name]]} {
             error "option -$name needs a number, not '[dict get $options $name]'"
         }
@@ -191,18 +191,32 @@ proc measure_wake {waves options} {
     figure error_pct [metrics::final_error [lindex $outputs $index] $final]
 }
 
+# Only the alive check, for decks that print their own figures
+proc measure_alive {waves options} {
+}
+
+# Supply and clock of a powered-down macro
+proc measure_asleep {waves options} {
+    lassign [alive::supply $waves] supply edges
+    progress [format "supply %.3f V, %d clock edges" $supply $edges]
+}
+
 proc main {arguments} {
     if {[llength $arguments] < 2} {
         error [usage]
     }
     set arguments [lassign $arguments kind path]
-    if {$kind ni {pattern transmission thd offset wake}} {
+    if {$kind ni {pattern transmission thd offset wake alive asleep}} {
         error "unknown kind $kind; [usage]"
     }
     set options [parse_options $arguments]
     progress "$kind from $path"
     set waves [waves::read $path]
     progress "[dict get $waves rows] rows of [join [dict get $waves names] { }]"
+    if {$kind ne "asleep"} {
+        lassign [alive::check $waves [dict get $options rail] [dict get $options reference]] rail reference
+        progress [format "rail %.3f V, bias reference %.3f V" $rail $reference]
+    }
     measure_$kind $waves $options
 }
 

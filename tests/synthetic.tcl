@@ -6,6 +6,8 @@ namespace eval synthetic {
     variable high_time 12.5e-9
     variable edge 100e-12
     variable high 1.8
+    variable rail 1.2
+    variable reference 0.6
 }
 
 # Write a record in the layout of ngspice wrdata
@@ -73,6 +75,8 @@ proc synthetic::step_at {t start} {
 # Currents change in the first nanosecond of each period, far from the
 # sampling instants, so linear interpolation between rows is exact.
 proc synthetic::record {path inputs outputs {en_time {}} {ready_time {}}} {
+    variable rail
+    variable reference
     variable period
     variable fall_offset
     variable high_time
@@ -95,7 +99,7 @@ proc synthetic::record {path inputs outputs {en_time {}} {ready_time {}}} {
     }
     set times [lsort -real -unique $times]
 
-    set names {time v(p1b) i(viinp) i(viinn) i(vioutp) i(vioutn)}
+    set names {time v(p1b) i(viinp) i(viinn) i(vioutp) i(vioutn) v(vddc) v(vq)}
     if {$en_time ne ""} {
         lappend names v(en) v(ready)
     }
@@ -106,7 +110,7 @@ proc synthetic::record {path inputs outputs {en_time {}} {ready_time {}}} {
         set fraction [expr {min(($t - $k * $period) / 1e-9, 1.0)}]
         set x [expr {[lindex $inputs $previous] + $fraction * ([lindex $inputs $k] - [lindex $inputs $previous])}]
         set y [expr {[lindex $outputs $previous] + $fraction * ([lindex $outputs $k] - [lindex $outputs $previous])}]
-        set row [list $t [phase_at $t] [expr {15e-6 + $x}] [expr {15e-6 - $x}] [expr {15e-6 + $y}] [expr {15e-6 - $y}]]
+        set row [list $t [phase_at $t] [expr {15e-6 + $x}] [expr {15e-6 - $x}] [expr {15e-6 + $y}] [expr {15e-6 - $y}] $rail $reference]
         if {$en_time ne ""} {
             lappend row [step_at $t $en_time] [step_at $t $ready_time]
         }

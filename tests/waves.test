@@ -36,7 +36,7 @@ test waves-1.3 {the synthetic writer gives a readable record} -body {
     set path [synthetic::record [file join [temporaryDirectory] record.txt] {1e-6 2e-6} {0 1e-6}]
     set waves [waves::read $path]
     dict get $waves names
-} -result {time v(p1b) i(viinp) i(viinn) i(vioutp) i(vioutn)}
+} -result {time v(p1b) i(viinp) i(viinn) i(vioutp) i(vioutn) v(vddc) v(vq)}
 
 test waves-2.1 {a missing file fails} -body {
     waves::read [file join [temporaryDirectory] absent.txt]
