@@ -3,12 +3,15 @@
 * Every block but the sequencer. The leaf cells come from the xschem
 * netlists. The transconductor's outputs (gmp, gmn) and the delay cell's
 * inputs (iinp, iinn) are separate ports so that a testbench can measure
-* the sampled current between them; iwavehold joins them. Capacitors named cw_* are estimated wire loads between blocks,
+* the sampled current between them. The cmfb's output (cm_out) and the
+* transconductor's sink control (cm_ctl) are separate ports so that a
+* testbench can break the common-mode loop there. iwavehold joins both
+* pairs. Capacitors named cw_* are estimated wire loads between blocks,
 * taken as 0.2 fF/um of metal 2 over the route lengths of the floorplan
 * (transconductor to cell 100 um, rail and reference 250 um, phase bus
 * 150 um to the cell and 150 um on to the next stage).
 
-.subckt iwavehold_analog vdd vss vinp vinn gmp gmn iinp iinn ioutp ioutn vddc vq en
+.subckt iwavehold_analog vdd vss vinp vinn gmp gmn iinp iinn cm_out cm_ctl ioutp ioutn vddc vq en
 + r_p1 r_p1a r_p1b r_p2 r_p2a r_p2b r_dump r_hold
 + p1 p1_b p1a p1a_b p1b p1b_b p2 p2_b p2a p2a_b p2b p2b_b dump dump_b hold hold_b
 
@@ -18,7 +21,7 @@ xreg vdd vss vddc vq ib_reg ij en rail_regulator
 
 * input transconductor and common-mode loop
 xgm vdd vss vinp vinn gmp gmn cm_ctl ib_gm en transconductor
-xcm vdd vss iinp iinn vq cm_ctl ib_cm en hold hold_b cmfb
+xcm vdd vss iinp iinn vq cm_out ib_cm en hold hold_b cmfb
 
 * delay cell
 xdly iinp iinn ioutp ioutn vddc vq vss
