@@ -1,173 +1,132 @@
-* common-mode loop gain by double injection in three load states
-.param jq=15u
+* common-mode loop gain
 
-* supplies
-vdd vdd 0 {vdd}
-vbench vbench 0 {vdd}
+.include fixture.spice
+.include held_gates.spice
+.include ../spice/iwavehold_analog.spice
 
-* composite rail and vq
-* The bench sets vddc with an ideal amplifier so that a diode composite
-* carries J at every corner; vq is a diode nfet carrying J.
-vref vref 0 2
-iq vref vq {jq}
-xqn vq vq 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrn rep rep 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrp rep rep vddc vddc sky130_fd_pr__pfet_01v8_lvt L=1 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-evddc vddc 0 vq rep 1e4
-
-* bias stand-in
-ibench bdiode 0 15u
-xbd bdiode bdiode vbench vbench sky130_fd_pr__pfet_01v8 L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-
-* controls and quiet inputs
+* hold the mixer at its common mode, enable the macro
+vmixp mixp 0 0.35
+vmixn mixn 0 0.35
 ven en 0 {vdd}
-vhold hold 0 0
-vholdb hold_b 0 {vdd}
-vcm vcm 0 0.35
 
-* state p1a: coarse composite diode-connected on each input, fine composite gate held at vq
-xbgm_p1a bgm_p1a bdiode vbench vbench sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbcm_p1a bcm_p1a bdiode vbench vbench sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-rip_p1a vcm vinp_p1a 1k
-rin_p1a vcm vinn_p1a 1k
-xgm_p1a vdd 0 vinp_p1a vinn_p1a iinp_p1a iinn_p1a ctl_p1a bgm_p1a en transconductor
-xcm_p1a vdd 0 iinp_p1a iinn_p1a vq drv_p1a bcm_p1a en hold hold_b cmfb
-vi_p1a drv_p1a ctl_p1a dc 0 ac 0
-ii_p1a 0 drv_p1a dc 0 ac 0
-xdpn_p1a iinp_p1a iinp_p1a 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdpp_p1a iinp_p1a iinp_p1a vddc vddc sky130_fd_pr__pfet_01v8_lvt L=1 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xhpn_p1a iinp_p1a vq 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xhpp_p1a iinp_p1a vq vddc vddc sky130_fd_pr__pfet_01v8_lvt L=1 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xdnn_p1a iinn_p1a iinn_p1a 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdnp_p1a iinn_p1a iinn_p1a vddc vddc sky130_fd_pr__pfet_01v8_lvt L=1 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xhnn_p1a iinn_p1a vq 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xhnp_p1a iinn_p1a vq vddc vddc sky130_fd_pr__pfet_01v8_lvt L=1 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* drive the phase inputs at DC, one state at a time from the control block
+vr_p1 r_p1 0 0
+vr_p1a r_p1a 0 0
+vr_p1b r_p1b 0 0
+vr_p2 r_p2 0 0
+vr_p2a r_p2a 0 0
+vr_p2b r_p2b 0 0
+vr_dump r_dump 0 0
+vr_hold r_hold 0 0
 
-* state p1b: fine composite diode-connected on each input, coarse composite gate held
-xbgm_p1b bgm_p1b bdiode vbench vbench sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbcm_p1b bcm_p1b bdiode vbench vbench sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-rip_p1b vcm vinp_p1b 1k
-rin_p1b vcm vinn_p1b 1k
-xgm_p1b vdd 0 vinp_p1b vinn_p1b iinp_p1b iinn_p1b ctl_p1b bgm_p1b en transconductor
-xcm_p1b vdd 0 iinp_p1b iinn_p1b vq drv_p1b bcm_p1b en hold hold_b cmfb
-vi_p1b drv_p1b ctl_p1b dc 0 ac 0
-ii_p1b 0 drv_p1b dc 0 ac 0
-xdpn_p1b iinp_p1b iinp_p1b 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdpp_p1b iinp_p1b iinp_p1b vddc vddc sky130_fd_pr__pfet_01v8_lvt L=1 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xhpn_p1b iinp_p1b vq 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xhpp_p1b iinp_p1b vq vddc vddc sky130_fd_pr__pfet_01v8_lvt L=1 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xdnn_p1b iinn_p1b iinn_p1b 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdnp_p1b iinn_p1b iinn_p1b vddc vddc sky130_fd_pr__pfet_01v8_lvt L=1 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xhnn_p1b iinn_p1b vq 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xhnp_p1b iinn_p1b vq vddc vddc sky130_fd_pr__pfet_01v8_lvt L=1 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* place the macro with the cmfb output apart from the sinks' control
+xmacro vdd 0 vinp vinn iinp iinn iinp iinn cm_out cm_ctl ioutp ioutn vddc vq en
++ r_p1 r_p1a r_p1b r_p2 r_p2a r_p2b r_dump r_hold
++ p1 p1_b p1a p1a_b p1b p1b_b p2 p2_b p2a p2a_b p2b p2b_b dump dump_b hold hold_b iwavehold_analog
 
-* state dump: dump composite alone on each input
-xbgm_dump bgm_dump bdiode vbench vbench sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbcm_dump bcm_dump bdiode vbench vbench sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-rip_dump vcm vinp_dump 1k
-rin_dump vcm vinn_dump 1k
-xgm_dump vdd 0 vinp_dump vinn_dump iinp_dump iinn_dump ctl_dump bgm_dump en transconductor
-xcm_dump vdd 0 iinp_dump iinn_dump vq drv_dump bcm_dump en hold hold_b cmfb
-vi_dump drv_dump ctl_dump dc 0 ac 0
-ii_dump 0 drv_dump dc 0 ac 0
-xdpn_dump iinp_dump iinp_dump 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdpp_dump iinp_dump iinp_dump vddc vddc sky130_fd_pr__pfet_01v8_lvt L=1 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xdnn_dump iinn_dump iinn_dump 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdnp_dump iinn_dump iinn_dump vddc vddc sky130_fd_pr__pfet_01v8_lvt L=1 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* Break the loop at cm_ctl with a series voltage and a shunt current (Tian et al.,
+* "Striving for small-signal stability", IEEE Circuits and Devices Magazine, 2001).
+vinject cm_out cm_ctl dc 0 ac 0
+iinject 0 cm_out dc 0 ac 0
+
+.csparam vhigh={vdd}
 
 .control
 set num_threads=1
+save cm_out vinject#branch vddc vq iinp iinn cm_ctl
 
-* voltage injection, then current injection
-echo "cmfb_loop: operating point"
-op
-print v(iinp_p1a) v(iinn_p1a) v(vq) v(drv_p1a) v(iinp_dump) v(drv_dump)
-echo "cmfb_loop: voltage injection"
-alter vi_p1a acmag = 1
-alter vi_p1b acmag = 1
-alter vi_dump acmag = 1
-ac dec 20 1k 10g
-echo "cmfb_loop: current injection"
-alter vi_p1a acmag = 0
-alter vi_p1b acmag = 0
-alter vi_dump acmag = 0
-alter ii_p1a acmag = 1
-alter ii_p1b acmag = 1
-alter ii_dump acmag = 1
-ac dec 20 1k 10g
+* list the phase levels, one column a state (p1a, p1b, dump)
+* The dump column is cycles 9 to 11. iinp and iinn see the same dump composites in
+* every cycle with dump high, so one of them stands for all.
+compose level_p1 values 1 1 0
+compose level_p1a values 1 0 0
+compose level_p1b values 0 1 0
+compose level_p2 values 0 0 1
+compose level_p2a values 0 0 1
+compose level_dump values 0 0 1
 
-* loop gain, state p1a
-setplot ac2
-let t_p1a = -1/(1 - 1/(2*(ac1.i(vi_p1a)*ac2.v(drv_p1a) - ac1.v(drv_p1a)*ac2.i(vi_p1a)) + ac1.v(drv_p1a) + ac2.i(vi_p1a)))
-let tdb = db(t_p1a)
-let tph = cph(t_p1a)*180/pi
-let dc_gain_p1a_db = tdb[0]
-meas ac fu_p1a when tdb=0 fall=1
-meas ac phu_p1a find tph at=fu_p1a
-let pm_p1a_deg = 180 + phu_p1a
-if vecmin(tph) < -180
-  meas ac f180_p1a when tph=-180 fall=1
-  meas ac g180_p1a find tdb at=f180_p1a
-  let gm_p1a_db = -g180_p1a
-else
-  echo "cmfb_loop: state p1a phase stays above -180 deg up to 10 GHz, gain margin is the loop gain there"
-  let gm_p1a_db = -tdb[length(tdb)-1]
-end
-print dc_gain_p1a_db fu_p1a pm_p1a_deg gm_p1a_db
+let k = 0
+foreach state p1a p1b dump
+  echo "cmfb_loop: state $state"
 
-* loop gain, state p1b
-setplot ac2
-let t_p1b = -1/(1 - 1/(2*(ac1.i(vi_p1b)*ac2.v(drv_p1b) - ac1.v(drv_p1b)*ac2.i(vi_p1b)) + ac1.v(drv_p1b) + ac2.i(vi_p1b)))
-let tdb = db(t_p1b)
-let tph = cph(t_p1b)*180/pi
-let dc_gain_p1b_db = tdb[0]
-meas ac fu_p1b when tdb=0 fall=1
-meas ac phu_p1b find tph at=fu_p1b
-let pm_p1b_deg = 180 + phu_p1b
-if vecmin(tph) < -180
-  meas ac f180_p1b when tph=-180 fall=1
-  meas ac g180_p1b find tdb at=f180_p1b
-  let gm_p1b_db = -g180_p1b
-else
-  echo "cmfb_loop: state p1b phase stays above -180 deg up to 10 GHz, gain margin is the loop gain there"
-  let gm_p1b_db = -tdb[length(tdb)-1]
-end
-print dc_gain_p1b_db fu_p1b pm_p1b_deg gm_p1b_db
+  * set the phase inputs
+  foreach phase p1 p1a p1b p2 p2a dump
+    let level = level_{$phase}[k]*vhigh
+    alter vr_{$phase} dc = $&level
+  end
 
-* loop gain, state dump
-setplot ac2
-let t_dump = -1/(1 - 1/(2*(ac1.i(vi_dump)*ac2.v(drv_dump) - ac1.v(drv_dump)*ac2.i(vi_dump)) + ac1.v(drv_dump) + ac2.i(vi_dump)))
-let tdb = db(t_dump)
-let tph = cph(t_dump)*180/pi
-let dc_gain_dump_db = tdb[0]
-meas ac fu_dump when tdb=0 fall=1
-meas ac phu_dump find tph at=fu_dump
-let pm_dump_deg = 180 + phu_dump
-if vecmin(tph) < -180
-  meas ac f180_dump when tph=-180 fall=1
-  meas ac g180_dump find tdb at=f180_dump
-  let gm_dump_db = -g180_dump
-else
-  echo "cmfb_loop: state dump phase stays above -180 deg up to 10 GHz, gain margin is the loop gain there"
-  let gm_dump_db = -tdb[length(tdb)-1]
-end
-print dc_gain_dump_db fu_dump pm_dump_deg gm_dump_db
+  * check the operating point
+  op
+  let common_mode = (v(iinp) + v(iinn))/2
+  let cm_error_mv = (common_mode - v(vq))*1000
+  let vddc_v = v(vddc)
+  let vq_v = v(vq)
+  let cm_ctl_v = v(cm_ctl)
+  echo "cmfb_loop: $state vddc $&vddc_v V, vq $&vq_v V, cm_ctl $&cm_ctl_v V, common mode $&cm_error_mv mV from vq"
+  if (vddc_v < 0.8) or (vq_v < 0.3)
+    echo "Error: cmfb_loop: vddc or vq did not come up in state $state"
+    quit 1
+  end
+  if abs(cm_error_mv) > 25
+    echo "Error: cmfb_loop: the common mode of iinp and iinn is off vq in state $state"
+    quit 1
+  end
 
-* worst state
-let phase_margin_deg = pm_p1a_deg
-if pm_p1b_deg < phase_margin_deg
-  let phase_margin_deg = pm_p1b_deg
+  * inject voltage
+  alter iinject acmag = 0
+  alter vinject acmag = 1
+  ac dec 20 1k 10g
+  let v_voltage = v(cm_out)
+  let i_voltage = i(vinject)
+  set voltage_plot = $curplot
+
+  * inject current
+  alter vinject acmag = 0
+  alter iinject acmag = 1
+  ac dec 20 1k 10g
+
+  * combine the two runs
+  let v_voltage = {$voltage_plot}.v_voltage
+  let i_voltage = {$voltage_plot}.i_voltage
+  let v_current = v(cm_out)
+  let i_current = i(vinject)
+  let loop = -1/(1 - 1/(2*(i_voltage*v_current - v_voltage*i_current) + v_voltage + i_current))
+  let loop_db = db(loop)
+  let loop_deg = cph(loop)*180/pi
+  let dc_gain_db = loop_db[0]
+
+  * find the margins
+  let ugf_hz = -1
+  let phase_ugf = 1000
+  let f180_hz = -1
+  let gain_f180 = 1000
+  meas ac ugf_hz when loop_db=0 fall=1
+  meas ac phase_ugf find loop_deg at=ugf_hz
+  meas ac f180_hz when loop_deg=-180 fall=1
+  meas ac gain_f180 find loop_db at=f180_hz
+  if (ugf_hz < 0) or (f180_hz < 0) or (phase_ugf > 999) or (gain_f180 > 999)
+    echo "Error: cmfb_loop: a loop gain measure found no point in state $state"
+    quit 1
+  end
+  let pm = 180 + phase_ugf
+  let gm = -gain_f180
+  let ugf_mhz = ugf_hz/1e6
+  let f180_mhz = f180_hz/1e6
+  set pm_$state = $&pm
+  set gm_$state = $&gm
+  echo "cmfb_loop: $state dc gain $&dc_gain_db dB, unity gain $&ugf_mhz MHz, -180 deg at $&f180_mhz MHz"
+  echo "unity_gain_{$state}_mhz = $&ugf_mhz"
+  echo "phase_margin_{$state}_deg = $&pm"
+  echo "gain_margin_{$state}_db = $&gm"
+  let k = k + 1
 end
-if pm_dump_deg < phase_margin_deg
-  let phase_margin_deg = pm_dump_deg
-end
-let gain_margin_db = gm_p1a_db
-if gm_p1b_db < gain_margin_db
-  let gain_margin_db = gm_p1b_db
-end
-if gm_dump_db < gain_margin_db
-  let gain_margin_db = gm_dump_db
-end
-print phase_margin_deg gain_margin_db
+
+* take the worst state
+compose margins values $pm_p1a $pm_p1b $pm_dump
+compose gains values $gm_p1a $gm_p1b $gm_dump
+let phase_margin_deg = vecmin(margins)
+let gain_margin_db = vecmin(gains)
+echo "phase_margin_deg = $&phase_margin_deg"
+echo "gain_margin_db = $&gain_margin_db"
 .endc
 .end

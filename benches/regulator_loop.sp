@@ -1,109 +1,84 @@
-rail regulator loop gain by double injection
+* rail regulator loop gain
 
-* supply and enable
-vsupply supply 0 {vdd}
-rsupply supply vdd 1
+.include fixture.spice
+.include held_gates.spice
+.include ../spice/iwavehold_analog.spice
+
+* Hold full scale (2J) in the state p1a, the heaviest DC load on vddc. An operating
+* point over the states dump, p1a, p1b, p2a, p2 and p2b with 0 and +-2J held puts it
+* there at every corner: 398 uA through the pass device at tt, 383 uA at ss_cold and
+* 401 uA at ff_hot, against 390, 374 and 392 uA with no input. The states differ by
+* under 2 %, because the quiescent composites make most of the load. Cycles 4 and 7
+* leave cm_ctl held and iinp without a diode, so they have no DC state of their own.
+vmixp mixp 0 0.55
+vmixn mixn 0 0.15
 ven en 0 {vdd}
 
-* bias, other consumers as their input diodes
-xbias vdd 0 en ib_gm ib_cm ib_reg ij bias
-xin_gm ib_gm ib_gm 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xin_cm ib_cm ib_cm 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* drive the phase inputs at DC, p1 and p1a high
+vr_p1 r_p1 0 {vdd}
+vr_p1a r_p1a 0 {vdd}
+vr_p1b r_p1b 0 0
+vr_p2 r_p2 0 0
+vr_p2a r_p2a 0 0
+vr_p2b r_p2b 0 0
+vr_dump r_dump 0 0
+vr_hold r_hold 0 0
 
-xreg vdd 0 vddc vq ib_reg ij en rail_regulator
+* place the macro with the common-mode loop closed
+xmacro vdd 0 vinp vinn iinp iinn iinp iinn cm_ctl cm_ctl ioutp ioutn vddc vq en
++ r_p1 r_p1a r_p1b r_p2 r_p2a r_p2b r_dump r_hold
++ p1 p1_b p1a p1a_b p1b p1b_b p2 p2_b p2a p2a_b p2b p2b_b dump dump_b hold hold_b iwavehold_analog
 
-* load the rail with 24 composites
-xload_n1 load1 load1 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_p1 load1 load1 vddc vddc sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xload_n2 load2 load2 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_p2 load2 load2 vddc vddc sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xload_n3 load3 load3 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_p3 load3 load3 vddc vddc sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xload_n4 load4 load4 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_p4 load4 load4 vddc vddc sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xload_n5 load5 load5 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_p5 load5 load5 vddc vddc sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xload_n6 load6 load6 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_p6 load6 load6 vddc vddc sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xload_n7 load7 load7 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_p7 load7 load7 vddc vddc sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xload_n8 load8 load8 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_p8 load8 load8 vddc vddc sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xload_n9 load9 load9 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_p9 load9 load9 vddc vddc sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xload_n10 load10 load10 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_p10 load10 load10 vddc vddc sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xload_n11 load11 load11 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_p11 load11 load11 vddc vddc sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xload_n12 load12 load12 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_p12 load12 load12 vddc vddc sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xload_n13 load13 load13 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_p13 load13 load13 vddc vddc sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xload_n14 load14 load14 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_p14 load14 load14 vddc vddc sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xload_n15 load15 load15 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_p15 load15 load15 vddc vddc sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xload_n16 load16 load16 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_p16 load16 load16 vddc vddc sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xload_n17 load17 load17 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_p17 load17 load17 vddc vddc sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xload_n18 load18 load18 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_p18 load18 load18 vddc vddc sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xload_n19 load19 load19 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_p19 load19 load19 vddc vddc sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xload_n20 load20 load20 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_p20 load20 load20 vddc vddc sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xload_n21 load21 load21 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_p21 load21 load21 vddc vddc sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xload_n22 load22 load22 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_p22 load22 load22 vddc vddc sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xload_n23 load23 load23 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_p23 load23 load23 vddc vddc sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xload_n24 load24 load24 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_p24 load24 load24 vddc vddc sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-
-* Break the loop at the sense resistor R1 between the replica node and the amplifier input.
-* A floating current iz across R1 equals a series source of iz*R1 in the loop, and ishunt is the
-* shunt injection at the same point.
-* The method is that of Tian et al., "Striving for small-signal stability" (IEEE Circuits and
-* Devices Magazine, 2001).
-iz xreg.rep xreg.sense dc 0 ac 0
-ishunt 0 xreg.rep dc 0 ac 0
+* Break the loop at the sense resistor R1, between the replica node and the amplifier
+* input. A floating current iz across R1 equals a series source of iz*R1 in the loop,
+* and ishunt is the shunt injection at the same point (Tian et al., "Striving for
+* small-signal stability", IEEE Circuits and Devices Magazine, 2001).
+iz xmacro.xreg.rep xmacro.xreg.sense dc 0 ac 0
+ishunt 0 xmacro.xreg.rep dc 0 ac 0
 
 .control
+set num_threads=1
+save vddc vq iinp iinn xmacro.xreg.rep xmacro.xreg.sense xmacro.xreg.gate
++ @m.xmacro.xreg.xm17.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xreg.xm3.msky130_fd_pr__nfet_01v8_lvt[id]
+
 * measure R1 with 1 uA through it
 alter iz dc = 1u
 op
-let r_sense = (v(xreg.sense) - v(xreg.rep))/1u
+let r_sense = (v(xmacro.xreg.sense) - v(xmacro.xreg.rep))/1u
 set sense_ohm = $&r_sense
-echo "sense resistor is $sense_ohm ohm"
+echo "regulator_loop: sense resistor $sense_ohm ohm"
 alter iz dc = 0
 
-* report the operating point
+* check the operating point
 op
-let i_replica = @m.xreg.xm3.msky130_fd_pr__nfet_01v8_lvt[id]
-let replica_ua = i_replica*1e6
 let vddc_v = v(vddc)
 let vq_v = v(vq)
-let rep_v = v(xreg.rep)
-let gate_v = v(xreg.gate)
-let rail_ua = @m.xreg.xm17.msky130_fd_pr__pfet_01v8[id]*1e6
-echo "vddc_v = $&vddc_v"
-echo "vq_v = $&vq_v"
-echo "replica_ua = $&replica_ua"
-echo "pass gate $&gate_v V, replica node $&rep_v V, pass current $&rail_ua uA"
+let cm_error_mv = ((v(iinp) + v(iinn))/2 - v(vq))*1000
+let pass_ua = @m.xmacro.xreg.xm17.msky130_fd_pr__pfet_01v8[id]*1e6
+let replica_ua = @m.xmacro.xreg.xm3.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
+let gate_v = v(xmacro.xreg.gate)
+echo "regulator_loop: vddc $&vddc_v V, vq $&vq_v V, common mode $&cm_error_mv mV from vq"
+echo "regulator_loop: pass gate $&gate_v V, pass current $&pass_ua uA, replica current $&replica_ua uA"
+if (vddc_v < 0.8) or (vq_v < 0.3)
+  echo "Error: regulator_loop: vddc or vq did not come up"
+  quit 1
+end
+if abs(cm_error_mv) > 25
+  echo "Error: regulator_loop: the common mode of iinp and iinn is off vq"
+  quit 1
+end
 
 * inject voltage
 alter iz ac = 1
-ac dec 20 1 10g
-let v_return = v(xreg.rep)
+ac dec 20 10 10g
+let v_return = v(xmacro.xreg.rep)
 set voltage_plot = $curplot
 alter iz ac = 0
 
 * inject current
 alter ishunt ac = 1
-ac dec 20 1 10g
-let i_forward = (v(xreg.rep) - v(xreg.sense))/$sense_ohm
+ac dec 20 10 10g
+let i_forward = (v(xmacro.xreg.rep) - v(xmacro.xreg.sense))/$sense_ohm
 
 * combine the two runs
 let v_return = {$voltage_plot}.v_return
@@ -115,23 +90,26 @@ let loop = (t_voltage*t_current - 1)/(t_voltage + t_current + 2)
 let loop_db = db(loop)
 let loop_deg = cph(loop)*180/pi
 let dc_gain_db = loop_db[0]
-echo "dc loop gain $&dc_gain_db dB"
 
 * find the margins
+let ugf_hz = -1
+let phase_ugf = 1000
+let f180_hz = -1
+let gain_f180 = 1000
 meas ac ugf_hz when loop_db=0 fall=1
 meas ac phase_ugf find loop_deg at=ugf_hz
 meas ac f180_hz when loop_deg=-180 fall=1
 meas ac gain_f180 find loop_db at=f180_hz
-if (ugf_hz eq 0) or (f180_hz eq 0)
-  echo "Error: a loop gain measure found no point"
+if (ugf_hz < 0) or (f180_hz < 0) or (phase_ugf > 999) or (gain_f180 > 999)
+  echo "Error: regulator_loop: a loop gain measure found no point"
   quit 1
 end
 let phase_margin_deg = 180 + phase_ugf
 let gain_margin_db = -gain_f180
 let ugf_mhz = ugf_hz/1e6
-echo "ugf_mhz = $&ugf_mhz"
+let f180_mhz = f180_hz/1e6
+echo "regulator_loop: dc gain $&dc_gain_db dB, unity gain $&ugf_mhz MHz, -180 deg at $&f180_mhz MHz"
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "gain_margin_db = $&gain_margin_db"
 .endc
-
 .end
