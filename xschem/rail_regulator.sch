@@ -355,15 +355,24 @@ C {devices/lab_pin.sym} 280 1200 0 0 {name=l71 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 320 1170 0 1 {name=l72 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 1200 0 1 {name=l73 sig_type=std_logic lab=vdd}
 T {standard Vt for low off leakage; VDSAT under 120 mV at 400 uA, ss_cold} 240 1260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1200 0 0 {name=C2
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1200 0 0 {name=C3
+model=cap_mim_m3_1
+W=15
+L=15
+MF=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 700 1170 0 1 {name=l74 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 700 1230 0 1 {name=l75 sig_type=std_logic lab=vdd}
+T {gate compensation to vdd, so supply steps move gate and source together} 640 1260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1200 0 0 {name=C2
 model=cap_mim_m3_1
 W=30
 L=30
 MF=11
 spiceprefix=X}
-C {devices/lab_pin.sym} 700 1170 0 1 {name=l74 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 700 1230 0 1 {name=l75 sig_type=std_logic lab=vss}
-T {rail decoupling, sets the output pole} 640 1260 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1100 1170 0 1 {name=l76 sig_type=std_logic lab=vddc}
+C {devices/lab_pin.sym} 1100 1230 0 1 {name=l77 sig_type=std_logic lab=vss}
+T {rail decoupling, sets the output pole} 1040 1260 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1500 0 0 {name=M18
 L=0.15
 W=1
@@ -378,10 +387,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 1530 0 1 {name=l76 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 280 1500 0 0 {name=l77 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 320 1470 0 1 {name=l78 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 320 1500 0 1 {name=l79 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 1530 0 1 {name=l78 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 280 1500 0 0 {name=l79 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 320 1470 0 1 {name=l80 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 1500 0 1 {name=l81 sig_type=std_logic lab=vdd}
 T {enable inverter} 240 1560 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 1500 0 0 {name=M19
 L=0.15
@@ -397,10 +406,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 1470 0 1 {name=l80 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 680 1500 0 0 {name=l81 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 720 1530 0 1 {name=l82 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 720 1500 0 1 {name=l83 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 720 1470 0 1 {name=l82 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 680 1500 0 0 {name=l83 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 720 1530 0 1 {name=l84 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 720 1500 0 1 {name=l85 sig_type=std_logic lab=vss}
 T {enable inverter} 640 1560 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 1500 0 0 {name=M20
 L=0.15
@@ -416,10 +425,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 1530 0 1 {name=l84 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 1080 1500 0 0 {name=l85 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1120 1470 0 1 {name=l86 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1120 1500 0 1 {name=l87 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1120 1530 0 1 {name=l86 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 1080 1500 0 0 {name=l87 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1120 1470 0 1 {name=l88 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1120 1500 0 1 {name=l89 sig_type=std_logic lab=vdd}
 T {pass device off} 1040 1560 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 1500 0 0 {name=M21
 L=0.15
@@ -435,10 +444,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 1470 0 1 {name=l88 sig_type=std_logic lab=vddc}
-C {devices/lab_pin.sym} 1480 1500 0 0 {name=l89 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 1520 1530 0 1 {name=l90 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1520 1500 0 1 {name=l91 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 1470 0 1 {name=l90 sig_type=std_logic lab=vddc}
+C {devices/lab_pin.sym} 1480 1500 0 0 {name=l91 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 1520 1530 0 1 {name=l92 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 1500 0 1 {name=l93 sig_type=std_logic lab=vss}
 T {rail pull-down} 1440 1560 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 1500 0 0 {name=M22
 L=0.15
@@ -454,10 +463,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1920 1470 0 1 {name=l92 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 1880 1500 0 0 {name=l93 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 1920 1530 0 1 {name=l94 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1920 1500 0 1 {name=l95 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1920 1470 0 1 {name=l94 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 1880 1500 0 0 {name=l95 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 1920 1530 0 1 {name=l96 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1920 1500 0 1 {name=l97 sig_type=std_logic lab=vss}
 T {amplifier bias off} 1840 1560 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 1500 0 0 {name=M23
 L=0.15
@@ -473,10 +482,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2320 1530 0 1 {name=l96 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 2280 1500 0 0 {name=l97 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 2320 1470 0 1 {name=l98 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2320 1500 0 1 {name=l99 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2320 1530 0 1 {name=l98 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 2280 1500 0 0 {name=l99 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 2320 1470 0 1 {name=l100 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2320 1500 0 1 {name=l101 sig_type=std_logic lab=vdd}
 T {tail off} 2240 1560 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1800 0 0 {name=M24
 L=0.15
@@ -492,10 +501,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 1830 0 1 {name=l100 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} 280 1800 0 0 {name=l101 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 320 1770 0 1 {name=l102 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 320 1800 0 1 {name=l103 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 1830 0 1 {name=l102 sig_type=std_logic lab=pc}
+C {devices/lab_pin.sym} 280 1800 0 0 {name=l103 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 320 1770 0 1 {name=l104 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 1800 0 1 {name=l105 sig_type=std_logic lab=vdd}
 T {output source off} 240 1860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 1800 0 0 {name=M25
 L=0.15
@@ -511,8 +520,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 1770 0 1 {name=l104 sig_type=std_logic lab=vq}
-C {devices/lab_pin.sym} 680 1800 0 0 {name=l105 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 720 1830 0 1 {name=l106 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 720 1800 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 720 1770 0 1 {name=l106 sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 680 1800 0 0 {name=l107 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 720 1830 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 720 1800 0 1 {name=l109 sig_type=std_logic lab=vss}
 T {reference off} 640 1860 0 0 0.15 0.15 {}

@@ -43,9 +43,12 @@ device    M15 pfet_01v8     gate pc   vdd  vdd  W=2 L=2         "sources side A"
 device    M16 nfet_01v8     gate db   vss  vss  W=2 L=2         "sinks side B"
 row
 
-# Pass device and rail decoupling
-# The pass gate carries no compensation capacitor (C3, 10 x 10 MIM from gate to vdd).
+# Pass device, compensation and rail decoupling
+# The real cell holds most of its composites as current sources, so the rail pole
+# sits near 3 MHz rather than the 10 MHz of 24 diode loads. C3 slows the gate node
+# so that the loop crosses unity near 4.5 MHz with 55 deg of phase margin.
 device    M17 pfet_01v8     vddc gate vdd  vdd  W=400 L=0.25 nf=80 "standard Vt for low off leakage; VDSAT under 120 mV at 400 uA, ss_cold"
+capacitor C3  cap_mim_m3_1  gate vdd            W=15 L=15       "gate compensation to vdd, so supply steps move gate and source together"
 capacitor C2  cap_mim_m3_1  vddc vss            W=30 L=30 m=11  "rail decoupling, sets the output pole"
 row
 
