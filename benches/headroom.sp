@@ -4,12 +4,14 @@
 * then -2J. The saturation margin VDS - VDSAT of every composite, the pass
 * device and the transconductor's tails, input devices, followers, gain
 * stages and sinks is taken at the instants when a current is stored: the
-* ends of p1b and of p2b.
+* ends of p1b and of p2b. The composites are read through margin probes,
+* because the drawn cell's devices lose their names in extraction.
 
 .include fixture.spice
 .include macro_rtl.spice
 .include ../spice/iwavehold_analog.spice
 .include sequencer_rtl.spice
+.include margin_probes.spice
 
 * +2J until 663 ns, then -2J
 .param tstart=362.5n va=0.2
@@ -19,7 +21,7 @@ vmixn mixn 0 pwl(0 {0.35-va} {tstart+301n} {0.35-va} {tstart+303n} {0.35+va})
 .tran 0.1n {tstart+640n}
 .control
 * devices whose margin counts
-set composites = ( xmacro.xdly.xmcapn.msky130_fd_pr__nfet_01v8_lvt xmacro.xdly.xmcapp.msky130_fd_pr__pfet_01v8_lvt xmacro.xdly.xmfapn.msky130_fd_pr__nfet_01v8_lvt xmacro.xdly.xmfapp.msky130_fd_pr__pfet_01v8_lvt xmacro.xdly.xmcbpn.msky130_fd_pr__nfet_01v8_lvt xmacro.xdly.xmcbpp.msky130_fd_pr__pfet_01v8_lvt xmacro.xdly.xmfbpn.msky130_fd_pr__nfet_01v8_lvt xmacro.xdly.xmfbpp.msky130_fd_pr__pfet_01v8_lvt xmacro.xdly.xmdpn.msky130_fd_pr__nfet_01v8_lvt xmacro.xdly.xmdpp.msky130_fd_pr__pfet_01v8_lvt xmacro.xdly.xmcann.msky130_fd_pr__nfet_01v8_lvt xmacro.xdly.xmcanp.msky130_fd_pr__pfet_01v8_lvt xmacro.xdly.xmfann.msky130_fd_pr__nfet_01v8_lvt xmacro.xdly.xmfanp.msky130_fd_pr__pfet_01v8_lvt xmacro.xdly.xmcbnn.msky130_fd_pr__nfet_01v8_lvt xmacro.xdly.xmcbnp.msky130_fd_pr__pfet_01v8_lvt xmacro.xdly.xmfbnn.msky130_fd_pr__nfet_01v8_lvt xmacro.xdly.xmfbnp.msky130_fd_pr__pfet_01v8_lvt xmacro.xdly.xmdnn.msky130_fd_pr__nfet_01v8_lvt xmacro.xdly.xmdnp.msky130_fd_pr__pfet_01v8_lvt xload.xmcapn.msky130_fd_pr__nfet_01v8_lvt xload.xmcapp.msky130_fd_pr__pfet_01v8_lvt xload.xmfapn.msky130_fd_pr__nfet_01v8_lvt xload.xmfapp.msky130_fd_pr__pfet_01v8_lvt xload.xmcbpn.msky130_fd_pr__nfet_01v8_lvt xload.xmcbpp.msky130_fd_pr__pfet_01v8_lvt xload.xmfbpn.msky130_fd_pr__nfet_01v8_lvt xload.xmfbpp.msky130_fd_pr__pfet_01v8_lvt xload.xmdpn.msky130_fd_pr__nfet_01v8_lvt xload.xmdpp.msky130_fd_pr__pfet_01v8_lvt xload.xmcann.msky130_fd_pr__nfet_01v8_lvt xload.xmcanp.msky130_fd_pr__pfet_01v8_lvt xload.xmfann.msky130_fd_pr__nfet_01v8_lvt xload.xmfanp.msky130_fd_pr__pfet_01v8_lvt xload.xmcbnn.msky130_fd_pr__nfet_01v8_lvt xload.xmcbnp.msky130_fd_pr__pfet_01v8_lvt xload.xmfbnn.msky130_fd_pr__nfet_01v8_lvt xload.xmfbnp.msky130_fd_pr__pfet_01v8_lvt xload.xmdnn.msky130_fd_pr__nfet_01v8_lvt xload.xmdnp.msky130_fd_pr__pfet_01v8_lvt xtermpn1.msky130_fd_pr__nfet_01v8_lvt xtermpp1.msky130_fd_pr__pfet_01v8_lvt xtermpn2.msky130_fd_pr__nfet_01v8_lvt xtermpp2.msky130_fd_pr__pfet_01v8_lvt xtermpn3.msky130_fd_pr__nfet_01v8_lvt xtermpp3.msky130_fd_pr__pfet_01v8_lvt xtermnn1.msky130_fd_pr__nfet_01v8_lvt xtermnp1.msky130_fd_pr__pfet_01v8_lvt xtermnn2.msky130_fd_pr__nfet_01v8_lvt xtermnp2.msky130_fd_pr__pfet_01v8_lvt xtermnn3.msky130_fd_pr__nfet_01v8_lvt xtermnp3.msky130_fd_pr__pfet_01v8_lvt )
+set composites = ( xprobe_macro_cap.xn.msky130_fd_pr__nfet_01v8_lvt xprobe_macro_cap.xp.msky130_fd_pr__pfet_01v8_lvt xprobe_macro_fap.xn.msky130_fd_pr__nfet_01v8_lvt xprobe_macro_fap.xp.msky130_fd_pr__pfet_01v8_lvt xprobe_macro_cbp.xn.msky130_fd_pr__nfet_01v8_lvt xprobe_macro_cbp.xp.msky130_fd_pr__pfet_01v8_lvt xprobe_macro_fbp.xn.msky130_fd_pr__nfet_01v8_lvt xprobe_macro_fbp.xp.msky130_fd_pr__pfet_01v8_lvt xprobe_macro_dp.xn.msky130_fd_pr__nfet_01v8_lvt xprobe_macro_dp.xp.msky130_fd_pr__pfet_01v8_lvt xprobe_macro_can.xn.msky130_fd_pr__nfet_01v8_lvt xprobe_macro_can.xp.msky130_fd_pr__pfet_01v8_lvt xprobe_macro_fan.xn.msky130_fd_pr__nfet_01v8_lvt xprobe_macro_fan.xp.msky130_fd_pr__pfet_01v8_lvt xprobe_macro_cbn.xn.msky130_fd_pr__nfet_01v8_lvt xprobe_macro_cbn.xp.msky130_fd_pr__pfet_01v8_lvt xprobe_macro_fbn.xn.msky130_fd_pr__nfet_01v8_lvt xprobe_macro_fbn.xp.msky130_fd_pr__pfet_01v8_lvt xprobe_macro_dn.xn.msky130_fd_pr__nfet_01v8_lvt xprobe_macro_dn.xp.msky130_fd_pr__pfet_01v8_lvt xprobe_load_cap.xn.msky130_fd_pr__nfet_01v8_lvt xprobe_load_cap.xp.msky130_fd_pr__pfet_01v8_lvt xprobe_load_fap.xn.msky130_fd_pr__nfet_01v8_lvt xprobe_load_fap.xp.msky130_fd_pr__pfet_01v8_lvt xprobe_load_cbp.xn.msky130_fd_pr__nfet_01v8_lvt xprobe_load_cbp.xp.msky130_fd_pr__pfet_01v8_lvt xprobe_load_fbp.xn.msky130_fd_pr__nfet_01v8_lvt xprobe_load_fbp.xp.msky130_fd_pr__pfet_01v8_lvt xprobe_load_dp.xn.msky130_fd_pr__nfet_01v8_lvt xprobe_load_dp.xp.msky130_fd_pr__pfet_01v8_lvt xprobe_load_can.xn.msky130_fd_pr__nfet_01v8_lvt xprobe_load_can.xp.msky130_fd_pr__pfet_01v8_lvt xprobe_load_fan.xn.msky130_fd_pr__nfet_01v8_lvt xprobe_load_fan.xp.msky130_fd_pr__pfet_01v8_lvt xprobe_load_cbn.xn.msky130_fd_pr__nfet_01v8_lvt xprobe_load_cbn.xp.msky130_fd_pr__pfet_01v8_lvt xprobe_load_fbn.xn.msky130_fd_pr__nfet_01v8_lvt xprobe_load_fbn.xp.msky130_fd_pr__pfet_01v8_lvt xprobe_load_dn.xn.msky130_fd_pr__nfet_01v8_lvt xprobe_load_dn.xp.msky130_fd_pr__pfet_01v8_lvt xtermpn1.msky130_fd_pr__nfet_01v8_lvt xtermpp1.msky130_fd_pr__pfet_01v8_lvt xtermpn2.msky130_fd_pr__nfet_01v8_lvt xtermpp2.msky130_fd_pr__pfet_01v8_lvt xtermpn3.msky130_fd_pr__nfet_01v8_lvt xtermpp3.msky130_fd_pr__pfet_01v8_lvt xtermnn1.msky130_fd_pr__nfet_01v8_lvt xtermnp1.msky130_fd_pr__pfet_01v8_lvt xtermnn2.msky130_fd_pr__nfet_01v8_lvt xtermnp2.msky130_fd_pr__pfet_01v8_lvt xtermnn3.msky130_fd_pr__nfet_01v8_lvt xtermnp3.msky130_fd_pr__pfet_01v8_lvt )
 set others = ( xmacro.xreg.xm17.msky130_fd_pr__pfet_01v8 xmacro.xgm.xmta.msky130_fd_pr__pfet_01v8 xmacro.xgm.xmtb.msky130_fd_pr__pfet_01v8 xmacro.xgm.xmia.msky130_fd_pr__pfet_01v8_lvt xmacro.xgm.xmib.msky130_fd_pr__pfet_01v8_lvt xmacro.xgm.xmsa.msky130_fd_pr__pfet_01v8_lvt xmacro.xgm.xmsb.msky130_fd_pr__pfet_01v8_lvt xmacro.xgm.xmna.msky130_fd_pr__nfet_01v8_lvt xmacro.xgm.xmnb.msky130_fd_pr__nfet_01v8_lvt xmacro.xgm.xmka.msky130_fd_pr__nfet_01v8 xmacro.xgm.xmkb.msky130_fd_pr__nfet_01v8 )
 foreach device $composites $others
   save @m.{$device}[vds] @m.{$device}[vdsat]
