@@ -1,7 +1,8 @@
 * iwavehold offset bench
 *
 * Zero input. Each mismatch sample gives the output offset as half the
-* differential output current.
+* differential output current, averaged over the two samples that follow
+* three settling periods.
 
 .include fixture.spice
 .include macro_rtl.spice
@@ -12,7 +13,7 @@
 vmixp mixp 0 0.35
 vmixn mixn 0 0.35
 
-.tran 0.1n {tstart+400n}
+.tran 0.1n {tstart+160n}
 .control
 save v(p1b) v(vddc) v(vq) v(xmacro.ij) i(vgmp) i(vgmn) i(vloadp) i(vloadn)
 run

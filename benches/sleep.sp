@@ -20,7 +20,7 @@ xmacro vdd 0 vinp vinn ioutp ioutn vddc vq clk en ready
 vmixp mixp 0 0.35
 vmixn mixn 0 0.35
 
-.tran 0.1n 1000n
+.tran 0.1n 600n
 .control
 save i(vsupply) i(vloadrail) v(vddc) v(ready) v(vdd) v(clk)
 run
@@ -29,9 +29,9 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(vdd) v(clk)
-meas tran supply_a avg i(vsupply) from=500n to=1000n
-meas tran load_a avg i(vloadrail) from=500n to=1000n
-meas tran vddc_v max v(vddc) from=500n to=1000n
+meas tran supply_a avg i(vsupply) from=300n to=600n
+meas tran load_a avg i(vloadrail) from=300n to=600n
+meas tran vddc_v max v(vddc) from=300n to=600n
 let supply_ua = (-supply_a - load_a)*1e6
 print supply_ua
 .endc

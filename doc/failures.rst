@@ -192,3 +192,47 @@ in triode with 70 uA tails and an L = 1 um output device (-45 dB), which
 source node so far that the tails kept 1 mV at ss_cold, which W = 16 um
 fixed. At ff_hot the output device's margin is small (the headroom row in
 signoff/pending).
+
+Dead macro still printed figures
+--------------------------------
+Every transient bench measured vddc and vq and only echoed an error when
+they were low, so a macro with a dead rail or bias went on and printed
+figures that a row could pass. The check now lives in the measurement
+script that every bench runs after its deck: it reads the vddc and vq
+columns over the last fifth of the record and stops the run when vddc is
+under 0.8 V or vq under 0.3 V. Benches whose deck prints its own figure
+(headroom, power) write the two columns for the same check, and the sleep
+bench checks its supply and clock instead, since its rail is meant to be
+down. The tcltest cases in tests/alive.test plant a dead vddc and a dead vq.
+
+Load copy's memory B at the edge of saturation
+----------------------------------------------
+With a single diode composite terminating the load copy, the class AB
+current of a +2J sample lifted the termination node, and the load copy's
+memory B coarse PMOS kept only 1.7 mV of saturation margin at the end of
+p1b (headroom bench, ff_hot, 1.62 V, schematic). A composite parked at vq
+beside the diode changed nothing, because its current does not follow the
+node. A real next stage holds its node near the quiescent level when it
+takes the sample, so the termination is now three diode-connected
+composites a side, which keeps that PMOS at 70 mV (ff_hot, 1.98 V) and
+adds four composites to the rail's load.
+
+Held gates drifted in the loop benches
+--------------------------------------
+With the phases held at DC, a held gate of the delay cell has no path but
+switch leakage, so it drifted towards vss and the held PMOS turned hard
+on. The pass device carried 797 uA, about twice the real load, and the
+p1b operating point ended 44 mV from vq. The loop benches now tie each
+held gate to its composite's drain through 1 GOhm (benches/held_gates.spice),
+which stores the current the composite carries as a diode and acts only
+below a few kHz, far under the loops' unity-gain frequencies.
+
+Regulator phase margin on the real load
+---------------------------------------
+On the real delay cell most composites are held, so they look like
+current sources from the rail, and the rail's output pole fell from about
+10 MHz with the 24 diode loads of the old bench to about 3 MHz. The
+regulator loop then had 41.5 deg of phase margin at tt and 41.0 deg at
+ff_hot. A 15 um by 15 um MIM capacitor from the pass device's gate to vdd
+(C3) restores 55.7, 61.5 and 54.6 deg at tt, ss_cold and ff_hot
+(regulator_loop, schematic). A 10 um by 10 um one gave 48.5 deg at tt.
