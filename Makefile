@@ -10,13 +10,13 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all setup build netlists rtl schematics plots test tcltest signoff clean
+.PHONY: all setup build netlists rtl layout schematics plots test tcltest signoff clean
 
 # Main run: build everything, then the pattern bench at the typical corner
 all: setup build
 	signoff sim signoff/iwavehold.toml pattern --corner tt
 
-build: netlists rtl
+build: netlists rtl layout
 
 setup:
 	bash scripts/setup.sh
@@ -46,6 +46,18 @@ $(BUILD)/rtl/sequencer_gates.v: rtl/sequencer.sv rtl/synth.tcl
 
 $(BUILD)/rtl/sequencer_gates.spice: $(BUILD)/rtl/sequencer_gates.v scripts/gates_to_spice.tcl
 	tclsh scripts/gates_to_spice.tcl $< $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice $@ sequencer_gates vdd vss
+
+# Draw the delay cell from the kit's device generators
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/s2i_delay.gds
+
+$(BUILD)/layout/s2i_delay.gds: layout/s2i_delay.tcl
+	@mkdir -p $(BUILD)/layout
+	@rm -f $@
+	LAYOUT_DIR=$(BUILD)/layout $(MAGIC) layout/s2i_delay.tcl > $(BUILD)/layout/magic.log 2>&1 || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	@grep '^s2i_delay:' $(BUILD)/layout/magic.log
+	@test -s $@
 
 # Type out the schematics that come from device tables
 schematics:

@@ -1,0 +1,517 @@
+# s2i_delay layout
+#
+# Rows of kit devices from bottom to top: memory A (NMOS row, then PMOS row
+# with its MIMs), memory B, then the signal switches and dump composites.
+# Each row sends its gates into one channel and its sources and drains into
+# the other. A channel holds one met2 track per net in each half, with met1
+# stubs from the devices. Nets that leave a channel run on met3 trunks in a
+# spine on the left, and a net in both halves of one channel is linked on
+# met1 at the right. Coordinates are Magic internal units of 5 nm.
+
+set output [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $output
+
+units internal
+snap internal
+cellname rename (UNNAMED) scratch
+load scratch
+box values 0 0 0 0
+
+# Grid
+set stub_width 46
+set pad 64
+set via1_size 52
+set via2_size 56
+set track_pitch 132
+set trunk_pitch 180
+set trunk_width 80
+set link_pitch 120
+set row_margin 100
+set element_gap 120
+set port_order {iinp iinn ioutp ioutn vddc vq vss p1 p1_b p1a p1a_b p1b p1b_b p2 p2_b p2a p2a_b p2b p2b_b dump dump_b}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+set scratch_count 0
+proc scratch_name {} {
+    global scratch_count
+    incr scratch_count
+    return scratch$scratch_count
+}
+
+proc bbox_of {layer} {
+    select clear
+    select area $layer
+    set result [select bbox]
+    select clear
+    return $result
+}
+
+# Device cells from the kit generators, measured once
+array set cells {}
+proc device_cell {model width length gate} {
+    global cells
+    set key [list $model $width $length $gate]
+    if {[info exists cells($key)]} {
+        return $cells($key)
+    }
+    set top [expr {$gate eq "up"}]
+    set before [cellname list allcells]
+    load scratch
+    box values 0 0 0 0
+    magic::gencell sky130::$model [scratch_name] w $width l $length nf 1 guard 0 \
+        topc $top botc [expr {!$top}] full_metal 1
+    set name {}
+    foreach cell [cellname list allcells] {
+        if {[lsearch -exact $before $cell] < 0 && [string match ${model}_* $cell]} {
+            set name $cell
+        }
+    }
+    if {$name eq {}} {
+        error "no new cell for $key"
+    }
+    load $name
+    select top cell
+    set contact [expr {[string match *nfet* $model] ? "ndiffc" : "pdiffc"}]
+    set cells($key) [dict create name $name gate [bbox_of polycont] \
+        diffusion [bbox_of $contact] metal [bbox_of metal1] \
+        half [expr {round($length * 100) + 58}]]
+    load scratch
+    return $cells($key)
+}
+
+set mim_cell {}
+proc mim_def {} {
+    global mim_cell
+    if {$mim_cell ne {}} {
+        return $mim_cell
+    }
+    set before [cellname list allcells]
+    load scratch
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 [scratch_name] w 7 l 7
+    foreach cell [cellname list allcells] {
+        if {[lsearch -exact $before $cell] < 0 && [string match sky130_fd_pr__cap_mim_m3_1_* $cell]} {
+            set mim_cell $cell
+        }
+    }
+    return $mim_cell
+}
+
+# Elements of a row
+# A terminal is {net x_offset y_offset direction}: a stub runs from that
+# point up or down to the net's track.
+proc mos {model width length gate drain gate_net source {tie 0}} {
+    set cell [device_cell $model $width $length $gate]
+    lassign [dict get $cell gate] gx1 gy1 gx2 gy2
+    lassign [dict get $cell diffusion] dx1 dy1 dx2 dy2
+    set other [expr {$gate eq "up" ? "down" : "up"}]
+    set middle [expr {($dy1 + $dy2) / 2}]
+    set terminals [list \
+        [list $source [expr {$dx1 + 17}] $middle $other] \
+        [list $drain [expr {$dx2 - 17}] $middle $other] \
+        [list $gate_net [expr {($gx1 + $gx2) / 2}] [expr {($gy1 + $gy2) / 2}] $gate]]
+    lassign [dict get $cell metal] mx1 my1 mx2 my2
+    return [dict create kind mos cell [dict get $cell name] half [dict get $cell half] \
+        terminals $terminals low $my1 high $my2 tie $tie geometry $cell gate $gate]
+}
+
+proc nmos {width length gate drain gate_net source} {
+    mos sky130_fd_pr__nfet_01v8_lvt $width $length $gate $drain $gate_net $source
+}
+
+proc pmos {width length gate drain gate_net source} {
+    mos sky130_fd_pr__pfet_01v8_lvt $width $length $gate $drain $gate_net $source
+}
+
+proc nmos_dummy {width length gate net} {
+    mos sky130_fd_pr__nfet_01v8_lvt $width $length $gate $net $net $net 1
+}
+
+proc pmos_dummy {width length gate net} {
+    mos sky130_fd_pr__pfet_01v8_lvt $width $length $gate $net $net $net 1
+}
+
+proc tap {kind net direction} {
+    dict create kind $kind half 41 terminals [list [list $net 0 0 $direction]] low -116 high 116
+}
+
+proc mim {top bottom} {
+    dict create kind mim cell [mim_def] half 1036 \
+        terminals [list [list $top -300 -1280 down] [list $bottom 300 -1280 down]] \
+        low -1330 high 740
+}
+
+# Memory rows
+# The coarse and fine composites of both sides share one array, each split
+# in two halves in the order C+ F- C- F+ F+ C- F- C+.
+proc memory_rows {memory coarse fine} {
+    set m [string tolower $memory]
+    set order {{c p} {f n} {c n} {f p} {f p} {c n} {f n} {c p}}
+    set nrow [list [tap ptap vss down] [nmos_dummy 4 1 up vss]]
+    set prow [list [tap ntap vddc up] [pmos_dummy 12 1 down vddc]]
+    foreach item $order {
+        lassign $item kind side
+        nlappend nrow [nmos 4 1 up x$m$side g${kind}n$m$side vss]
+        nlappend prow [pmos 12 1 down x$m$side g${kind}p$m$side vddc]
+    }
+    nlappend nrow [nmos_dummy 4 1 up vss] [tap ptap vss down]
+    nlappend prow [pmos_dummy 12 1 down vddc] [tap ntap vddc up]
+
+    # Coupling devices
+    foreach side {p n} other {n p} {
+        foreach kind {c f} {
+            nlappend nrow [nmos 4 1 up x$m$other g${kind}n$m$side x$m$other]
+            nlappend prow [pmos 12 1 down x$m$other g${kind}p$m$side x$m$other]
+        }
+    }
+    nlappend nrow [tap ptap vss down]
+    nlappend prow [tap ntap vddc up]
+
+    # Gate switches, dummies and park switches beside the array
+    foreach side {p n} {
+        foreach kind {c f} phase [list $coarse $fine] {
+            foreach half {n p} {
+                set node g$kind$half$m$side
+                nlappend nrow [nmos 0.84 0.15 down $node $phase y$m$side]
+                nlappend nrow [nmos 0.42 0.15 down $node ${phase}_b $node]
+            }
+        }
+        nlappend nrow [nmos 0.84 0.15 down gfn$m$side $coarse vq]
+        nlappend nrow [nmos 0.84 0.15 down gfp$m$side $coarse vq]
+        nlappend nrow [tap ptap vss down]
+    }
+
+    # Stored-gate capacitors beside the PMOS array
+    foreach side {p n} {
+        foreach kind {c f} {
+            nlappend prow [mim g${kind}p$m$side vddc]
+        }
+    }
+    return [list $nrow $prow]
+}
+
+proc nlappend {listname args} {
+    upvar 1 $listname items
+    foreach item $args {
+        lappend items $item
+    }
+}
+
+# Signal path, matching switches and dump composites
+proc signal_rows {} {
+    set nrow [list [tap ptap vss down]]
+    set prow [list [tap ntap vddc up]]
+    foreach side {p n} {
+        foreach spec [list \
+            [list xa$side p1 ya$side] [list mb$side p2 yb$side] [list xb$side p2 mb$side] \
+            [list ya$side p1 iin$side] [list yb$side p2 xa$side] [list iout$side p1 xb$side] \
+            [list xd$side dump iin$side]] {
+            lassign $spec drain gate source
+            nlappend nrow [nmos 4 0.15 down $drain $gate $source]
+        }
+        nlappend nrow [tap ptap vss down]
+        if {$side eq "p"} {
+            foreach dump {p n n p} {
+                nlappend nrow [nmos 4 1 down xd$dump xd$dump vss]
+                nlappend prow [pmos 12 1 down xd$dump xd$dump vddc]
+            }
+            nlappend nrow [tap ptap vss down]
+            nlappend prow [tap ntap vddc up]
+        }
+    }
+    return [list $nrow $prow]
+}
+
+set rows {}
+lassign [memory_rows A p1a p1b] nrow prow
+lappend rows [dict create elements $nrow well 0] [dict create elements $prow well 1]
+lassign [memory_rows B p2a p2b] nrow prow
+lappend rows [dict create elements $nrow well 0] [dict create elements $prow well 1]
+lassign [signal_rows] nrow prow
+lappend rows [dict create elements $nrow well 0] [dict create elements $prow well 1]
+set row_count [llength $rows]
+puts "s2i_delay: $row_count rows"
+
+# Channel contents
+# Channel k lies under row k: its lower half takes the up stubs of row
+# k-1, its upper half the down stubs of row k.
+for {set k 0} {$k <= $row_count} {incr k} {
+    set halves($k,0) {}
+    set halves($k,1) {}
+}
+for {set r 0} {$r < $row_count} {incr r} {
+    foreach element [dict get [lindex $rows $r] elements] {
+        foreach terminal [dict get $element terminals] {
+            lassign $terminal net dx dy direction
+            if {$direction eq "up"} {
+                set key "[expr {$r + 1}],0"
+            } else {
+                set key "$r,1"
+            }
+            if {[lsearch -exact $halves($key) $net] < 0} {
+                lappend halves($key) $net
+            }
+        }
+    }
+}
+
+# Nets that leave a channel, and every port, get a trunk
+array set channels_of {}
+for {set k 0} {$k <= $row_count} {incr k} {
+    foreach net [lsort -unique [concat $halves($k,0) $halves($k,1)]] {
+        lappend channels_of($net) $k
+    }
+}
+set trunk_nets $port_order
+foreach net [lsort [array names channels_of]] {
+    if {[llength $channels_of($net)] > 1 && [lsearch -exact $trunk_nets $net] < 0} {
+        lappend trunk_nets $net
+    }
+}
+set index 0
+foreach net $trunk_nets {
+    set trunk_x($net) [expr {100 + $index * $trunk_pitch}]
+    incr index
+}
+set row_left [expr {100 + $index * $trunk_pitch + 200}]
+
+# Row widths and the link column start
+set row_right $row_left
+for {set r 0} {$r < $row_count} {incr r} {
+    set x $row_left
+    set placed {}
+    foreach element [dict get [lindex $rows $r] elements] {
+        set half [dict get $element half]
+        dict set element x [expr {$x + $half}]
+        lappend placed $element
+        set x [expr {$x + 2 * $half + $element_gap}]
+    }
+    dict set rows_placed($r) elements $placed
+    set row_right [expr {max($row_right, $x)}]
+}
+set link_left [expr {$row_right + 200}]
+
+# Vertical placement, bottom up
+set y 0
+for {set k 0} {$k <= $row_count} {incr k} {
+    set y [expr {$y + $row_margin}]
+    foreach half {0 1} {
+        set index 0
+        foreach net $halves($k,$half) {
+            set track($k,$half,$net) [expr {$y + $index * $track_pitch + $pad / 2}]
+            incr index
+        }
+        set y [expr {$y + max(1, [llength $halves($k,$half)]) * $track_pitch}]
+    }
+    if {$k == $row_count} {
+        break
+    }
+    set low 0
+    set high 0
+    foreach element [dict get $rows_placed($k) elements] {
+        set low [expr {min($low, [dict get $element low])}]
+        set high [expr {max($high, [dict get $element high])}]
+    }
+    set row_y($k) [expr {$y + $row_margin - $low}]
+    set y [expr {$row_y($k) + $high + $row_margin}]
+}
+set cell_top [expr {$y + $row_margin}]
+
+# Place the devices
+load s2i_delay
+set placed_count 0
+for {set r 0} {$r < $row_count} {incr r} {
+    set ry $row_y($r)
+    set well_left {}
+    set well_right {}
+    foreach element [dict get $rows_placed($r) elements] {
+        set x [dict get $element x]
+        set kind [dict get $element kind]
+        switch $kind {
+            mos - mim {
+                box values $x $ry $x $ry
+                getcell [dict get $element cell] child 0 0
+                incr placed_count
+            }
+            ptap {
+                rect psubdiff [expr {$x - 41}] [expr {$ry - 124}] [expr {$x + 41}] [expr {$ry + 124}]
+                rect psubdiffcont [expr {$x - 17}] [expr {$ry - 100}] [expr {$x + 17}] [expr {$ry + 100}]
+            }
+            ntap {
+                rect nsubdiff [expr {$x - 41}] [expr {$ry - 124}] [expr {$x + 41}] [expr {$ry + 124}]
+                rect nsubdiffcont [expr {$x - 17}] [expr {$ry - 100}] [expr {$x + 17}] [expr {$ry + 100}]
+            }
+        }
+        if {$kind in {ptap ntap}} {
+            rect locali [expr {$x - 17}] [expr {$ry - 116}] [expr {$x + 17}] [expr {$ry + 116}]
+            rect viali [expr {$x - 17}] [expr {$ry - 100}] [expr {$x + 17}] [expr {$ry + 100}]
+            rect metal1 [expr {$x - 23}] [expr {$ry - 112}] [expr {$x + 23}] [expr {$ry + 112}]
+        }
+        if {$kind ne "mim"} {
+            if {$well_left eq {}} {
+                set well_left [expr {$x - [dict get $element half]}]
+            }
+            set well_right [expr {$x + [dict get $element half]}]
+            set well_low [expr {$ry + [dict get $element low]}]
+        }
+
+        # Tie a dummy's gate to its source
+        if {$kind eq "mos" && [dict get $element tie]} {
+            set geometry [dict get $element geometry]
+            lassign [dict get $geometry gate] gx1 gy1 gx2 gy2
+            lassign [dict get $geometry diffusion] dx1 dy1 dx2 dy2
+            set sx [expr {$x + $dx1 + 17}]
+            set gx [expr {$x + ($gx1 + $gx2) / 2}]
+            if {[dict get $element gate] eq "up"} {
+                rect metal1 [expr {$sx - 23}] [expr {$ry + $dy2 - 40}] $gx [expr {$ry + $gy2}]
+            } else {
+                rect metal1 [expr {$sx - 23}] [expr {$ry + $gy1}] $gx [expr {$ry + $dy1 + 40}]
+            }
+        }
+
+        # Capacitor terminals down to met1
+        # The top plate's via3 sits 1.3 um below the plate, because the kit
+        # keeps unrelated met3 1.2 um from a bottom plate and 1.34 um from capm.
+        if {$kind eq "mim"} {
+            foreach {dx top} {-300 1 300 0} {
+                set cx [expr {$x + $dx}]
+                if {$top} {
+                    rect metal4 [expr {$cx - 40}] [expr {$ry - 600}] [expr {$cx + 40}] [expr {$ry - 1080}]
+                    square via3 $cx [expr {$ry - 1040}] 64
+                    rect metal3 [expr {$cx - 40}] [expr {$ry - 1000}] [expr {$cx + 40}] [expr {$ry - 1200}]
+                } else {
+                    rect metal3 [expr {$cx - 40}] [expr {$ry - 700}] [expr {$cx + 40}] [expr {$ry - 1200}]
+                }
+                square via2 $cx [expr {$ry - 1160}] $via2_size
+                rect metal2 [expr {$cx - 32}] [expr {$ry - 1120}] [expr {$cx + 32}] [expr {$ry - 1312}]
+                square via1 $cx [expr {$ry - 1280}] $via1_size
+                square metal1 $cx [expr {$ry - 1280}] $pad
+            }
+        }
+    }
+
+    # One n-well over the PMOS row
+    if {[dict get [lindex $rows $r] well]} {
+        set high 0
+        set low 0
+        foreach element [dict get $rows_placed($r) elements] {
+            if {[dict get $element kind] ne "mim"} {
+                set low [expr {min($low, [dict get $element low])}]
+                set high [expr {max($high, [dict get $element high])}]
+            }
+        }
+        rect nwell [expr {$well_left - 100}] [expr {$ry + $low - 100}] [expr {$well_right + 100}] [expr {$ry + $high + 100}]
+    }
+}
+puts "s2i_delay: placed $placed_count devices"
+
+# Stubs and track pads
+array set track_x {}
+for {set r 0} {$r < $row_count} {incr r} {
+    set ry $row_y($r)
+    foreach element [dict get $rows_placed($r) elements] {
+        set x [dict get $element x]
+        foreach terminal [dict get $element terminals] {
+            lassign $terminal net dx dy direction
+            if {$direction eq "up"} {
+                set key "[expr {$r + 1}],0,$net"
+            } else {
+                set key "$r,1,$net"
+            }
+            set ty $track($key)
+            set sx [expr {$x + $dx}]
+            rect metal1 [expr {$sx - $stub_width / 2}] [expr {$ry + $dy}] [expr {$sx + $stub_width / 2}] $ty
+            square metal1 $sx $ty $pad
+            square via1 $sx $ty $via1_size
+            lappend track_x($key) $sx
+        }
+    }
+}
+
+# Tracks, trunk joins and links
+array set trunk_y {}
+set link_index 0
+for {set k 0} {$k <= $row_count} {incr k} {
+    set both {}
+    foreach net $halves($k,0) {
+        if {[lsearch -exact $halves($k,1) $net] >= 0 && ![info exists trunk_x($net)]} {
+            lappend both $net
+            set link_x($k,$net) [expr {$link_left + $link_index * $link_pitch}]
+            incr link_index
+        }
+    }
+    foreach half {0 1} {
+        foreach net $halves($k,$half) {
+            set key "$k,$half,$net"
+            set ty $track($key)
+            set xs [lsort -integer $track_x($key)]
+            set left [lindex $xs 0]
+            set right [lindex $xs end]
+
+            # Join close pads of one net
+            foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+                if {$b - $a < $pad + 40} {
+                    rect metal1 $a [expr {$ty - $pad / 2}] $b [expr {$ty + $pad / 2}]
+                }
+            }
+            if {[info exists trunk_x($net)]} {
+                set left $trunk_x($net)
+                square via2 $left $ty $via2_size
+                lappend trunk_y($net) $ty
+            }
+            if {[info exists link_x($k,$net)]} {
+                set right $link_x($k,$net)
+                square metal1 $right $ty $pad
+                square via1 $right $ty $via1_size
+            }
+            rect metal2 [expr {$left - 60}] [expr {$ty - $pad / 2}] [expr {$right + 60}] [expr {$ty + $pad / 2}]
+        }
+    }
+    foreach net $both {
+        set lx $link_x($k,$net)
+        rect metal1 [expr {$lx - $stub_width / 2}] $track($k,0,$net) [expr {$lx + $stub_width / 2}] $track($k,1,$net)
+    }
+}
+set link_right [expr {$link_left + $link_index * $link_pitch + 100}]
+
+# Trunks
+foreach net $trunk_nets {
+    set x $trunk_x($net)
+
+    # A port that no device uses still gets its labelled trunk
+    if {![info exists trunk_y($net)]} {
+        set trunk_y($net) [expr {$row_margin + 60}]
+    }
+    set ys [lsort -integer $trunk_y($net)]
+    set low [expr {[lindex $ys 0] - 60}]
+    set high [expr {max([lindex $ys end] + 60, $low + 400)}]
+    rect metal3 [expr {$x - $trunk_width / 2}] $low [expr {$x + $trunk_width / 2}] $high
+    set trunk_span($net) [list $low $high]
+}
+
+# Port labels on the trunks
+set index 1
+foreach net $port_order {
+    set x $trunk_x($net)
+    lassign $trunk_span($net) low high
+    box values [expr {$x - $trunk_width / 2}] $low [expr {$x + $trunk_width / 2}] [expr {$low + 200}]
+    label $net c metal3
+    port make $index
+    incr index
+}
+
+# Write the cell
+box values 0 0 $link_right $cell_top
+puts "s2i_delay: [expr {$link_right / 200.0}] um x [expr {$cell_top / 200.0}] um"
+gds write $output/s2i_delay.gds
+puts "s2i_delay: wrote $output/s2i_delay.gds"
+quit -noprompt
