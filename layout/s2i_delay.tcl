@@ -25,7 +25,7 @@ set via2_size 56
 set track_pitch 132
 set trunk_pitch 180
 set trunk_width 80
-set link_pitch 120
+set link_pitch 240
 set row_margin 100
 set element_gap 120
 set port_order {iinp iinn ioutp ioutn vddc vq vss p1 p1_b p1a p1a_b p1b p1b_b p2 p2_b p2a p2a_b p2b p2b_b dump dump_b}
@@ -176,8 +176,15 @@ proc memory_rows {memory coarse fine} {
     nlappend nrow [tap ptap vss down]
     nlappend prow [tap ntap vddc up]
 
-    # Gate switches, dummies and park switches beside the array
+    # Path switches, then gate switches, dummies and park switches
+    # The tap node y stays inside the memory's middle channel, because its
+    # wiring capacitance alone cost about 1.5 % of transmission at ff_hot
+    # when the path switches sat in a row of their own.
     foreach side {p n} {
+        foreach spec [path_switches $memory $side] {
+            lassign $spec drain gate source
+            nlappend nrow [nmos 4 0.15 down $drain $gate $source]
+        }
         foreach kind {c f} phase [list $coarse $fine] {
             foreach half {n p} {
                 set node g$kind$half$m$side
@@ -206,28 +213,28 @@ proc nlappend {listname args} {
     }
 }
 
-# Signal path, matching switches and dump composites
-proc signal_rows {} {
+# Signal path and matching switches of each memory
+proc path_switches {memory side} {
+    if {$memory eq "A"} {
+        return [list [list ya$side p1 iin$side] [list xa$side p1 ya$side]]
+    }
+    return [list [list yb$side p2 xa$side] [list mb$side p2 yb$side] \
+        [list xb$side p2 mb$side] [list iout$side p1 xb$side]]
+}
+
+# Dump switches and composites
+proc dump_rows {} {
     set nrow [list [tap ptap vss down]]
     set prow [list [tap ntap vddc up]]
     foreach side {p n} {
-        foreach spec [list \
-            [list xa$side p1 ya$side] [list mb$side p2 yb$side] [list xb$side p2 mb$side] \
-            [list ya$side p1 iin$side] [list yb$side p2 xa$side] [list iout$side p1 xb$side] \
-            [list xd$side dump iin$side]] {
-            lassign $spec drain gate source
-            nlappend nrow [nmos 4 0.15 down $drain $gate $source]
-        }
-        nlappend nrow [tap ptap vss down]
-        if {$side eq "p"} {
-            foreach dump {p n n p} {
-                nlappend nrow [nmos 4 1 down xd$dump xd$dump vss]
-                nlappend prow [pmos 12 1 down xd$dump xd$dump vddc]
-            }
-            nlappend nrow [tap ptap vss down]
-            nlappend prow [tap ntap vddc up]
-        }
+        nlappend nrow [nmos 4 0.15 down xd$side dump iin$side] [tap ptap vss down]
     }
+    foreach dump {p n n p} {
+        nlappend nrow [nmos 4 1 down xd$dump xd$dump vss]
+        nlappend prow [pmos 12 1 down xd$dump xd$dump vddc]
+    }
+    nlappend nrow [tap ptap vss down]
+    nlappend prow [tap ntap vddc up]
     return [list $nrow $prow]
 }
 
@@ -236,7 +243,7 @@ lassign [memory_rows A p1a p1b] nrow prow
 lappend rows [dict create elements $nrow well 0] [dict create elements $prow well 1]
 lassign [memory_rows B p2a p2b] nrow prow
 lappend rows [dict create elements $nrow well 0] [dict create elements $prow well 1]
-lassign [signal_rows] nrow prow
+lassign [dump_rows] nrow prow
 lappend rows [dict create elements $nrow well 0] [dict create elements $prow well 1]
 set row_count [llength $rows]
 puts "s2i_delay: $row_count rows"
