@@ -1,16 +1,9 @@
 # s2i_delay layout
-#
-# Rows of kit devices from bottom to top: memory A (NMOS row, then PMOS row
-# with its MIMs), memory B, then the signal switches and dump composites.
-# Each row sends its gates into one channel and its sources and drains into
-# the other. A channel holds one met2 track per net in each half, with met1
-# stubs from the devices. Nets that leave a channel run on met3 trunks in a
-# spine on the left, and a net in both halves of one channel is linked on
-# met1 at the right. Coordinates are Magic internal units of 5 nm.
 
 set output [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $output
 
+# Work in Magic internal units of 5 nm
 units internal
 snap internal
 cellname rename (UNNAMED) scratch
@@ -160,53 +153,53 @@ proc memory_rows {memory coarse fine} {
     set prow [list [tap ntap vddc up] [pmos_dummy 12 1 down vddc]]
     foreach item $order {
         lassign $item kind side
-        nlappend nrow [nmos 4 1 up x$m$side g${kind}n$m$side vss]
-        nlappend prow [pmos 12 1 down x$m$side g${kind}p$m$side vddc]
+        append_items nrow [nmos 4 1 up x$m$side g${kind}n$m$side vss]
+        append_items prow [pmos 12 1 down x$m$side g${kind}p$m$side vddc]
     }
-    nlappend nrow [nmos_dummy 4 1 up vss] [tap ptap vss down]
-    nlappend prow [pmos_dummy 12 1 down vddc] [tap ntap vddc up]
+    append_items nrow [nmos_dummy 4 1 up vss] [tap ptap vss down]
+    append_items prow [pmos_dummy 12 1 down vddc] [tap ntap vddc up]
 
     # Coupling devices
     foreach side {p n} other {n p} {
         foreach kind {c f} {
-            nlappend nrow [nmos 4 1 up x$m$other g${kind}n$m$side x$m$other]
-            nlappend prow [pmos 12 1 down x$m$other g${kind}p$m$side x$m$other]
+            append_items nrow [nmos 4 1 up x$m$other g${kind}n$m$side x$m$other]
+            append_items prow [pmos 12 1 down x$m$other g${kind}p$m$side x$m$other]
         }
     }
-    nlappend nrow [tap ptap vss down]
-    nlappend prow [tap ntap vddc up]
+    append_items nrow [tap ptap vss down]
+    append_items prow [tap ntap vddc up]
 
     # Path switches, then gate switches, dummies and park switches
-    # The tap node y stays inside the memory's middle channel, because its
-    # wiring capacitance alone cost about 1.5 % of transmission at ff_hot
-    # when the path switches sat in a row of their own.
+    # Keep the tap node y inside the memory's middle channel. With the path
+    # switches in a row of their own, the tap node's wiring moved the
+    # transmission error at ff_hot by more than 1 %.
     foreach side {p n} {
         foreach spec [path_switches $memory $side] {
             lassign $spec drain gate source
-            nlappend nrow [nmos 4 0.15 down $drain $gate $source]
+            append_items nrow [nmos 4 0.15 down $drain $gate $source]
         }
         foreach kind {c f} phase [list $coarse $fine] {
             foreach half {n p} {
                 set node g$kind$half$m$side
-                nlappend nrow [nmos 0.84 0.15 down $node $phase y$m$side]
-                nlappend nrow [nmos 0.42 0.15 down $node ${phase}_b $node]
+                append_items nrow [nmos 0.84 0.15 down $node $phase y$m$side]
+                append_items nrow [nmos 0.42 0.15 down $node ${phase}_b $node]
             }
         }
-        nlappend nrow [nmos 0.84 0.15 down gfn$m$side $coarse vq]
-        nlappend nrow [nmos 0.84 0.15 down gfp$m$side $coarse vq]
-        nlappend nrow [tap ptap vss down]
+        append_items nrow [nmos 0.84 0.15 down gfn$m$side $coarse vq]
+        append_items nrow [nmos 0.84 0.15 down gfp$m$side $coarse vq]
+        append_items nrow [tap ptap vss down]
     }
 
     # Stored-gate capacitors beside the PMOS array
     foreach side {p n} {
         foreach kind {c f} {
-            nlappend prow [mim g${kind}p$m$side vddc]
+            append_items prow [mim g${kind}p$m$side vddc]
         }
     }
     return [list $nrow $prow]
 }
 
-proc nlappend {listname args} {
+proc append_items {listname args} {
     upvar 1 $listname items
     foreach item $args {
         lappend items $item
@@ -227,17 +220,19 @@ proc dump_rows {} {
     set nrow [list [tap ptap vss down]]
     set prow [list [tap ntap vddc up]]
     foreach side {p n} {
-        nlappend nrow [nmos 4 0.15 down xd$side dump iin$side] [tap ptap vss down]
+        append_items nrow [nmos 4 0.15 down xd$side dump iin$side] [tap ptap vss down]
     }
     foreach dump {p n n p} {
-        nlappend nrow [nmos 4 1 down xd$dump xd$dump vss]
-        nlappend prow [pmos 12 1 down xd$dump xd$dump vddc]
+        append_items nrow [nmos 4 1 down xd$dump xd$dump vss]
+        append_items prow [pmos 12 1 down xd$dump xd$dump vddc]
     }
-    nlappend nrow [tap ptap vss down]
-    nlappend prow [tap ntap vddc up]
+    append_items nrow [tap ptap vss down]
+    append_items prow [tap ntap vddc up]
     return [list $nrow $prow]
 }
 
+# Rows from the bottom: memory A, memory B, dump
+# Every PMOS row carries its memory's MIMs beside the array.
 set rows {}
 lassign [memory_rows A p1a p1b] nrow prow
 lappend rows [dict create elements $nrow well 0] [dict create elements $prow well 1]
@@ -250,7 +245,10 @@ puts "s2i_delay: $row_count rows"
 
 # Channel contents
 # Channel k lies under row k: its lower half takes the up stubs of row
-# k-1, its upper half the down stubs of row k.
+# k-1, its upper half the down stubs of row k. Each half holds one met2
+# track per net, reached by met1 stubs. Nets that leave a channel run on
+# met3 trunks in a spine on the left, and a net in both halves of one
+# channel is linked on met1 at the right.
 for {set k 0} {$k <= $row_count} {incr k} {
     set halves($k,0) {}
     set halves($k,1) {}
