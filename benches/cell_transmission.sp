@@ -7,6 +7,9 @@
 
 .include fixture.spice
 .include sequencer_rtl.spice
+.include ../build/xschem/bias.spice
+.include ../build/xschem/rail_regulator.spice
+.include ../build/xschem/phase_buffer.spice
 
 * Enable from the operating point, sequencer released after its first clock
 .param sequencer_time=9.6n

@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 # Layout plot of a drawn cell
-#
-# Usage: python3 scripts/plot_layout.py build/layout/s2i_delay.gds doc/plots/s2i_delay_layout.png
 
 import os
 import sys
@@ -17,6 +15,8 @@ SHOWN = {(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (
 
 
 def main():
+    if len(sys.argv) != 3:
+        sys.exit("usage: plot_layout.py CELL.gds PLOT.png")
     gds, png = sys.argv[1], sys.argv[2]
     properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 
