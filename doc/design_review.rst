@@ -6,7 +6,9 @@ and who had only the requirements and the plan. They worked concrete cases
 through it by hand, with the kit's models and Liberty files, and ran no
 simulation. Twelve faults were found and the plan was changed for each. No
 requirement was eased. A second reading of the plan found two more cases
-(13 and 14).
+(13 and 14). A review of the whole circuit on transistors, run at corners
+that sign-off does not run, and of the plan for the drawn cell found cases
+15 to 22, and the work on them found cases 23 and 24.
 
 .. list-table::
    :header-rows: 1
@@ -126,3 +128,93 @@ requirement was eased. A second reading of the plan found two more cases
        the datasheet states.
      - datasheet rule; a supply-ramp case for the sequencer is listed in
        signoff/pending
+   * - 15
+     - The benches' check that the rail and bias came up only echoed a
+       line, so a macro with a dead vddc or vq still printed figures that a
+       row could pass.
+     - medium
+     - The measurement script that every transient bench runs after its
+       deck reads the vddc and vq columns and stops the run when either is
+       dead. Benches that print their own figure write the two columns for
+       it, and the sleep bench checks its supply and clock.
+     - tests/alive.test (a dead vddc and a dead vq column fail)
+   * - 16
+     - cmfb_loop set vddc with an ideal amplifier and vq with an ideal
+       source and stood switchless diodes in for the cell, and
+       regulator_loop loaded the rail with 24 diodes, so neither loop was
+       shown on the blocks it serves.
+     - medium
+     - Both benches run the real bias, regulator, transconductor, cmfb,
+       phase buffer and cell with its load copy and termination, with the
+       phase bus held at DC, and break the loop at one point with Tian's
+       double injection. On the real load the regulator had 41.5 deg of
+       phase margin, so a 15 um by 15 um MIM now sits from the pass gate
+       to vdd.
+     - cmfb_loop (p1a, p1b and dump states), regulator_loop (p1a with 2J
+       held, the heaviest rail load)
+   * - 17
+     - At ff, 1.62 V and 105 C the transconductor's output devices MIA and
+       MIB sit in triode at the end of p2b (headroom -81 mV), because the
+       source node follows the input while the drain sits on the cell's
+       node. CI's three corners saw only -5 mV.
+     - high
+     - The headroom row now runs at 1.62 and 1.98 V at every corner. The
+       transconductor variants tried (see the design failure notes) each
+       broke another row, so the row stays open with its best figure.
+     - headroom; crossing runs
+   * - 18
+     - The transconductor's own THD is -54.9 dB at ff_hot against the
+       -59 dB that the budget allots each block.
+     - medium
+     - The split is held by the macro figure instead (see below the table).
+     - thd (thd_db and gm_thd_db)
+   * - 19
+     - Offset was 7.6 % of J three sigma against 5 %, set by the
+       transconductor's local loops.
+     - high
+     - Resizing the mirror that sets the follower current cut the block's
+       offset but slowed the local loop and broke the pattern row. The row
+       stays open with its best figure and recorded attempts.
+     - offset over 20 seeds at tt
+   * - 20
+     - The pattern row had 14 % margin at tt, which the drawn cell's
+       capacitance would take.
+     - high
+     - See the note on the pattern error below the table.
+     - pattern on the extracted cell at every corner
+   * - 21
+     - CI time once every macro bench simulates the extracted cell, with
+       the model bench and flow still to come.
+     - high
+     - The extraction's slowdown was measured on the pattern bench at tt
+       as soon as the cell was drawn (1.56 times the schematic's CPU
+       time). The offset and sleep records were shortened to what their
+       rows need, and the two configurations run side by side.
+     - CPU time record (doc/cpu_time.rst)
+   * - 22
+     - Dropping every wire-load estimate once the cell is drawn would lose
+       about 1 pF of routes between blocks (phase bus, signal nets, vddc
+       and vq) that the cell's own extraction does not hold.
+     - medium
+     - Only estimates inside the drawn cell go, and the cell's schematic
+       has none. The cw_* capacitors between blocks in iwavehold_analog
+       stay, and the cell's own bench carries the same estimates.
+     - pattern, thd, power on the extracted cell; cell_transmission
+   * - 23
+     - A single diode composite terminating the load copy let the node rise
+       with the class AB current, and the load copy's memory B PMOS kept
+       1.7 mV of margin at ff_hot. A real next stage holds the node near
+       its quiescent level at the end of p1b.
+     - medium
+     - The termination is three diode composites a side, which adds four
+       composites to the rail.
+     - headroom
+   * - 24
+     - The cell's transmission error moves about 0.2 % for each fF of
+       difference between the p and n tap nodes (y). With the path
+       switches in a row of their own the taps carried 36 to 50 fF and
+       cell_transmission read 1.18 % at ff_hot.
+     - high
+     - The path and matching switches sit beside each memory, which brings
+       the taps to 10 to 13 fF.
+     - cell_transmission at three corners on the extracted cell

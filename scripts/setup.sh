@@ -20,7 +20,7 @@ fi
 
 # Check the tools that no Debian package provides here
 missing=0
-for tool in ngspice xschem iverilog vvp yosys signoff; do
+for tool in ngspice xschem magic netgen klayout iverilog vvp yosys signoff; do
     if ! command -v "$tool" >/dev/null; then
         echo "setup: missing tool $tool"
         missing=1
