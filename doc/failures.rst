@@ -236,3 +236,55 @@ regulator loop then had 41.5 deg of phase margin at tt and 41.0 deg at
 ff_hot. A 15 um by 15 um MIM capacitor from the pass device's gate to vdd
 (C3) restores 55.7, 61.5 and 54.6 deg at tt, ss_cold and ff_hot
 (regulator_loop, schematic). A 10 um by 10 um one gave 48.5 deg at tt.
+
+Transconductor variants for offset and headroom
+-----------------------------------------------
+The transconductor sets the macro's offset (7.6 % of J three sigma at tt)
+and its headroom at fast NMOS corners (-81 mV at ff_hot, 1.62 V, on the
+output devices MIA and MIB, whose source node follows the input while
+their drain sits on the cell's node). The variants below were tried on
+the macro benches with the schematic cell, and none was kept. Block
+figures come from a bench of the transconductor alone with the cmfb, 30
+mismatch seeds and diode composite loads, which was not committed.
+
+- Mirror that sets the follower current (MXA, MNA) at L = 4 um: the
+  block's offset fell from 9.5 % to 6.7 %, but the slower sense node broke
+  the macro's pattern (4.83 % of full scale at tt, 7.00 % at ff_hot) and
+  THD (-45.1 dB at ff_hot).
+- Faster gain stage (MNA twice MXA, MGA at 10 uA): the block's THD reached
+  -59.1 dB at ff_hot and its offset 8.3 %, but the output did not recover
+  from cycles 4 and 7, where the cell leaves iinp floating, before p1b.
+  The pattern error was 8.23 % at tt (4.34 % at 1.5 times, 2.13 % at
+  1.25 times).
+- Follower at W/L 32/4: the local loop oscillated (block THD -31.5 dB).
+- Classic flipped voltage follower with a low-Vt NMOS copy at the output:
+  too little loop gain (block THD -45.8 dB at tt, -39.6 dB at ff_hot,
+  1.62 V) and offset 9.0 %.
+- MIA into a low-Vt diode copied to the output, loop unchanged: every
+  transconductor device kept 86 mV or more at ff_hot, 1.62 V, and the
+  pattern error fell to 0.445 % at tt and 0.350 % at ff_hot, but THD was
+  -48.1 dB at tt (the transconductor -50.5 dB) and offset 12.4 %. The
+  diode node's current-dependent delay adds distortion and the copy adds
+  about 0.48 uA rms of mismatch.
+- Folded flipped voltage follower with a shared-gate NMOS copy: headroom
+  met but for its cascode (12 mV at ff_hot), block offset 7.2 %, supply
+  current up from 130 to 237 uA, and the output rang at about 100 MHz
+  through p1b (pattern 2.91 % at ff_hot). Capacitance on the
+  high-impedance node damped it but cost settling and THD.
+- Tail and gain-stage bias at twice the W/L with a follower of 8/2: MIA
+  at +39 mV at ff_hot, 1.62 V on the block bench, offset 11.7 %.
+
+The sweep of the follower showed why: its VSG moves by 0.20 to 0.31 V
+between ss_cold and ff_hot, and only about 0.12 V fits between the tails
+at ss_cold, 1.62 V and MIA at ff_hot, 1.62 V. A fix needs the output
+current copied from a low node, with the copy's mismatch and delay kept
+small, or a follower biased near its zero-temperature-coefficient
+current so that its VSG spreads less.
+
+Dump composites in cycle 4
+--------------------------
+To keep iinp at low impedance between p1a and p1b, the dump phase was
+also raised in cycle 4. With the extracted cell the pattern error fell
+from 0.971 % to 0.919 % at tt, but it rose to 2.20 % at ff_hot (from
+1.81 %), and THD at tt fell from -55.3 dB to -52.6 dB. The change was
+taken back.
