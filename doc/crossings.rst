@@ -154,3 +154,15 @@ every device). It is the same fault as at ff_hot and stays open in
 signoff/pending under the headroom row. In that rerun the followers MSA
 and MSB come next (58.8 mV) and every composite keeps at least 200 mV. The
 other crossings were not rerun device by device.
+
+Offset at the extreme corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The offset row runs its 20 mismatch samples at tt only in sign-off. The
+same 20 seeds were run at ss_cold and ff_hot with
+`signoff sim crossings/iwavehold.toml offset --corner ss_cold,ff_hot`
+(extracted cell). The sigma of the offset is 2.98 % of J at ss_cold and
+3.5 % of J at ff_hot, and three sigma about the mean reaches -11.2 % of J
+at ff_hot, against 5 %. The transconductor's sources carry more current
+at ff_hot, so the same threshold mismatch gives more offset. This stays
+open with the offset row.
