@@ -288,3 +288,65 @@ also raised in cycle 4. With the extracted cell the pattern error fell
 from 0.971 % to 0.919 % at tt, but it rose to 2.20 % at ff_hot (from
 1.81 %), and THD at tt fell from -55.3 dB to -52.6 dB. The change was
 taken back.
+
+Extracted cell: tap-node capacitance
+------------------------------------
+The first extraction of the drawn cell gave a cell_transmission error of
+1.18 % at ff_hot (0.22 % on the schematic cell). Removing classes of
+extracted capacitors one at a time pinned it on the tap nodes y, whose
+wiring carried 36 to 50 fF, unequal between the sides, because the path
+switches sat in a row of their own. The transmission error moves by about
+0.2 % for each fF of difference between the p and n tap nodes. The path
+and matching switches now sit beside each memory, which brings the taps to
+10 to 13 fF and the error at ff_hot to 0.65 %. Shared, shielded and
+reordered tracks for the twin nets each made another corner worse and
+were taken back.
+
+Extracted cell: input track beside a stored gate
+------------------------------------------------
+On the extracted cell the pattern error at ff_hot is 1.81 % of full scale
+(0.24 % on the schematic cell), with errors of +1 to +1.5 % of the sample
+at full scale and a skew towards the positive side. Removing the
+extracted capacitors by class in copies of the run showed that all 470 of
+them together make the error (0.30 % without any), and that one coupling
+of 1.92 fF between memory A's p-side fine NMOS gate (gfnap) and the input
+track (iinp), neighbours in the channel above the memory row, adds about
+1 %. The input node moves after the sample, when p1 opens and the dump
+takes the input, while gfnap floats. A coupling of the same size between
+gfnbp and xap partly cancels it. The cell is also sensitive to a fraction
+of a fF from the fine-phase complements onto the coarse NMOS gates
+(0.15 fF more adds about 2 %) and between a stored gate and its tap node.
+Three layout changes were tried on the macro pattern bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - ff_hot
+     - ss_cold
+     - tt
+   * - none
+     - 1.81 %
+     - 1.16 %
+     - 0.97 %
+   * - vss track between the gate and switch tracks
+     - 3.43 %
+     - 1.91 %
+     - 2.27 %
+   * - vq track between the gate and switch tracks, both memories
+     - 1.04 %
+     - 1.39 %
+     - 1.31 %
+   * - vq track in memory A only
+     - 1.17 %
+     - 2.09 %
+     - 1.87 %
+
+The vss track moved the top gate track beside the switch row's poly and
+added the phase-complement coupling. The vq tracks removed both 1.92 fF
+couplings but moved the tap-node balance, which traded the corners. The
+drawn cell is kept as it was, and the delay row at ff_hot stays open. The
+NMOS stored gates carry no capacitor of their own beside the composite's
+gate capacitance (about 70 fF), so a fF of coupling moves the stored
+current by about 1 %. A capacitor on each stored NMOS gate, as the PMOS
+gates have, would cut that sensitivity at the cost of settling time.
