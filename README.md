@@ -32,52 +32,68 @@ scale is plus or minus 2J.
 
 ## Results
 
-These figures come from one `signoff run signoff/iwavehold.toml`, run by
-`.ci/run` in a clean clone on 23 December 2026, on the schematic of every block (no layout is drawn yet), over tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 105 C). Worst is the worst value over the corners the row runs at; the offset row is three sigma of 20 mismatch samples at tt. The limits are the specification's.
+The delay cell s2i_delay is drawn (layout/s2i_delay.tcl, a Magic script
+that places the kit's device generators) and every macro bench simulates
+its extraction, capacitance only, for the cell and for the load copy. The
+other blocks are schematics with wire-load estimates between blocks.
+
+![s2i_delay layout](doc/plots/s2i_delay_layout.png)
+
+The figures below come from one `signoff run signoff/iwavehold.toml` and
+one `signoff run signoff/s2i_delay.toml`, run by `.ci/run` in a clean
+clone on 24 December 2026, over tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot
+(ff, 1.98 V, 105 C). Worst is the worst value over the corners the row
+runs at. The offset row is three sigma of 20 mismatch samples at tt, and
+the headroom row runs at 1.62 and 1.98 V at every corner. The limits are
+the specification's. Note that signoff's own table marks the macro rows
+"on the schematic", because only s2i_delay is drawn; each run's netlist
+(cells.spice) holds the extracted s2i_delay.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Pattern delayed by one period, worst sample error, typical corner | at most 1 % of full scale | 0.85732 % of full scale | tt | met |
-| Pattern delayed by one period, worst sample error, every corner | at most 1.5 % of full scale | 0.85732 % of full scale | tt | met |
-| Transmission error, transconductor output current to macro output current | at least -1, at most 1 % | -0.47814 % | ss_cold | met |
-| Transmission error, stretch goal | at least -0.3, at most 0.3 % | -0.47814 % | ss_cold | missed (stretch) |
-| THD of the delay path, 2J sine, typical corner | at most -50 dB | -54.084 dB | tt | met |
-| THD of the delay path, 2J sine, every corner | at most -44 dB | -51.439 dB | ff_hot | met |
-| Output offset, three sigma of mismatch, no trim | at least -5, at most 5 % of J | -7.5576 % of J | tt, 3sigma of 20 samples | missed |
+| Pattern delayed by one period, worst sample error, typical corner | at most 1 % of full scale | 0.971 % | tt | met |
+| Pattern delayed by one period, worst sample error, every corner | at most 1.5 % of full scale | 1.815 % | ff_hot | missed (open) |
+| Transmission error, transconductor output current to macro output current | -1 to 1 % | -0.938 % | ss_cold | met |
+| Transmission error, stretch goal | -0.3 to 0.3 % | -0.938 % | ss_cold | missed (stretch) |
+| THD of the delay path, 2J sine, typical corner | at most -50 dB | -55.3 dB | tt | met |
+| THD of the delay path, 2J sine, every corner | at most -44 dB | -50.6 dB | ff_hot | met |
+| Output offset, three sigma of mismatch, no trim | -5 to 5 % of J | -10.4 % of J | tt | missed (open) |
 | Time from enable to ready | at most 2 us | 1.9967 us | tt | met |
-| Output error against its final DC value when ready rises | at least -1, at most 1 % | 0.069435 % | tt | met |
-| Supply power at 1.8 V and 27 C, sequencer included | at most 1 mW | 0.72419 mW | tt | met |
-| Power-down supply current | at most 2 uA | 0.061172 uA | ff_hot | met |
-| Least saturation margin of the composites, the pass device and the transconductor, with 2J held and the full load on the rail | at least 50 mV | -5.0035 mV | ff_hot | missed |
-| Composite rail regulator, phase margin | at least 45 deg | 69.867 deg | tt | met |
-| Composite rail regulator, gain margin | at least 10 dB | 19.718 dB | ff_hot | met |
-| Common-mode current loop, phase margin | at least 45 deg | 88.954 deg | ss_cold | met |
-| Common-mode current loop, gain margin | at least 10 dB | 36.596 dB | ff_hot | met |
-| Bias current 1 us after the supply ramp, against the current it reaches when started by enable | at least -1, at most 1 % | -0.00054988 % | ss_cold ramp_us=1 | met |
-| Model against transistors, transmission error | at most 0.2 percentage points | not measured | not built yet | not measured |
-| Model SNDR over 4096 samples, noise estimated from .noise | at least 56 dB | not measured | not built yet | not measured (stretch) |
-| Sequencer self-checking testbench around the model, failures | at most 0 count | not measured | not built yet | not measured |
-| Sequencer reset test in Icarus, unknown outputs | at most 0 count | not measured | not built yet | not measured |
-| Sequencer through the stock OpenROAD flow, routing and DRC violations | at most 0 count | not measured | not built yet | not measured |
-| Sequencer worst setup slack, slow and fast corners, 5% derate | at least 0 ns | not measured | not built yet | not measured |
-| Sequencer worst hold slack, slow and fast corners, 5% derate | at least 0 ns | not measured | not built yet | not measured |
+| Output error against its final DC value when ready rises | -1 to 1 % | 0.236 % | ss_cold | met |
+| Supply power at 1.8 V and 27 C, sequencer included | at most 1 mW | 0.740 mW | tt | met |
+| Power-down supply current | at most 2 uA | 0.061 uA | ff_hot | met |
+| Least saturation margin, composites, pass device and transconductor | at least 50 mV | -87.7 mV | ff_hot, 1.62 V | missed (open) |
+| Composite rail regulator, phase margin | at least 45 deg | 57.7 deg | ff_hot | met |
+| Composite rail regulator, gain margin | at least 10 dB | 21.6 dB | ff_hot | met |
+| Common-mode current loop, phase margin | at least 45 deg | 88.9 deg | ss_cold | met |
+| Common-mode current loop, gain margin | at least 10 dB | 36.8 dB | ff_hot | met |
+| Bias current 1 us after the supply ramp, against its enabled value | -1 to 1 % | -0.00055 % | ss_cold, 1 us ramp | met |
+| Transmission error of the delay cell alone (s2i_delay configuration) | -1 to 1 % | 0.758 % | ff_hot | met |
+| Model against transistors, and model SNDR (stretch) | | not measured | | not built yet |
+| Sequencer logic bench, reset test, flow violations and slack | | not measured | | not built yet |
 
-The sequencer's own Icarus bench runs in `make test` (1415 checks passed,
-no unknown output while en is low), but the logic rows wait for the
-self-checking bench around the model. The figures that are not met yet,
-and every part that is not built yet, are listed with their reasons in
-signoff/pending.
+The s2i_delay configuration passes DRC in the kit's KLayout deck and in
+Magic, LVS, and its planted layout fault (a stored-gate capacitor's bottom
+plate on vss, caught by LVS). Every open row and every part not built yet
+is listed with its reason in signoff/pending, which CI prints. The three
+open rows have recorded attempts in doc/failures.rst: the transconductor
+sets the offset and the headroom at fast NMOS corners, and a 1.9 fF
+coupling from the input track onto a stored gate sets the pattern error of
+the drawn cell at ff_hot. Crossing runs outside CI are recorded in
+doc/crossings.rst.
 
 ## Commands
 
-You need the SKY130 PDK under `PDK_ROOT`, ngspice 45, xschem, Icarus
-Verilog, Yosys, tclsh with tcltest, and the project's sign-off tool
-`signoff` on the PATH.
+You need the SKY130 PDK under `PDK_ROOT`, ngspice 45, xschem, Magic,
+Netgen, KLayout, Icarus Verilog, Yosys, tclsh with tcltest, and the
+project's sign-off tool `signoff` on the PATH.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlists and the sequencer, then runs the pattern bench at tt |
-| `make test` | runs the Tcl measurement tests, the sequencer's Icarus bench and `signoff run` on every configuration in signoff/ |
+| `make` | builds the netlists, the sequencer and the layout, then runs the pattern bench at tt |
+| `make test` | runs the Tcl measurement tests, the sequencer's Icarus bench and `signoff run` on every configuration in signoff/, side by side |
+| `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI |
+| `make plots` | redraws the datasheet plots and the layout picture |
 
 `bash .ci/run` installs the Debian packages it needs, then runs
 `make test` and prints signoff/pending. Only a `signoff run` whose last line
@@ -93,5 +109,6 @@ the buffered phase bus are ports, because the next stage must share the
 rail and the phases.
 
 See doc/datasheet.rst for the ports and the figures, doc/design_review.rst
-for the faults found in the plan, and doc/failures.rst for the design
-failures met while building it.
+for the faults found in the plan, doc/failures.rst for the design failures
+met while building it, doc/crossings.rst for the crossing runs and
+doc/cpu_time.rst for the benches' CPU time.
