@@ -113,142 +113,124 @@ first valid sample.
 Figures
 -------
 
-The figures come from one sign-off run (`signoff run signoff/iwavehold.toml`, run by `.ci/run` in a clean clone) on the schematic of every block, over tt, ss_cold and ff_hot. No layout is drawn yet, so no figure is from an extracted layout. Worst is the worst value over the corners that the row runs at.
+The figures come from one `signoff run signoff/iwavehold.toml` and one
+`signoff run signoff/s2i_delay.toml`, run by `.ci/run` in a clean clone on
+24 December 2026, over tt, ss_cold and ff_hot. s2i_delay and the load copy
+are its extracted layout (capacitance only). Every other block is a
+schematic with wire-load estimates between blocks. signoff's own table
+calls the macro rows "on the schematic" because only s2i_delay is drawn.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Worst figure
-     - Where
-     - Status
-   * - Pattern delayed by one period, worst sample error, typical corner
-     - at most 1 % of full scale
-     - 0.85732 % of full scale
      - tt
-     - met
-   * - Pattern delayed by one period, worst sample error, every corner
-     - at most 1.5 % of full scale
-     - 0.85732 % of full scale
-     - tt
-     - met
-   * - Transmission error, transconductor output current to macro output current
-     - at least -1, at most 1 %
-     - -0.47814 %
      - ss_cold
-     - met
-   * - Transmission error, stretch goal
-     - at least -0.3, at most 0.3 %
-     - -0.47814 %
-     - ss_cold
-     - missed (stretch)
-   * - THD of the delay path, 2J sine, typical corner
-     - at most -50 dB
-     - -54.084 dB
-     - tt
-     - met
-   * - THD of the delay path, 2J sine, every corner
-     - at most -44 dB
-     - -51.439 dB
      - ff_hot
-     - met
-   * - Output offset, three sigma of mismatch, no trim
-     - at least -5, at most 5 % of J
-     - -7.5576 % of J
-     - tt, 3sigma of 20 samples
-     - missed
-   * - Time from enable to ready
-     - at most 2 us
-     - 1.9967 us
-     - tt
-     - met
-   * - Output error against its final DC value when ready rises
-     - at least -1, at most 1 %
-     - 0.069435 %
-     - tt
-     - met
-   * - Supply power at 1.8 V and 27 C, sequencer included
-     - at most 1 mW
-     - 0.72419 mW
-     - tt
-     - met
-   * - Power-down supply current
-     - at most 2 uA
-     - 0.061172 uA
-     - ff_hot
-     - met
-   * - Least saturation margin of the composites, the pass device and the transconductor, with 2J held and the full load on the rail
-     - at least 50 mV
-     - -5.0035 mV
-     - ff_hot
-     - missed
-   * - Composite rail regulator, phase margin
-     - at least 45 deg
-     - 69.867 deg
-     - tt
-     - met
-   * - Composite rail regulator, gain margin
-     - at least 10 dB
-     - 19.718 dB
-     - ff_hot
-     - met
-   * - Common-mode current loop, phase margin
-     - at least 45 deg
-     - 88.954 deg
-     - ss_cold
-     - met
-   * - Common-mode current loop, gain margin
-     - at least 10 dB
-     - 36.596 dB
-     - ff_hot
-     - met
-   * - Bias current 1 us after the supply ramp, against the current it reaches when started by enable
-     - at least -1, at most 1 %
-     - -0.00054988 %
-     - ss_cold ramp_us=1
-     - met
-   * - Model against transistors, transmission error
-     - at most 0.2 percentage points
-     - not measured
-     - not built yet
-     - not measured
-   * - Model SNDR over 4096 samples, noise estimated from .noise
-     - at least 56 dB
-     - not measured
-     - not built yet
-     - not measured (stretch)
-   * - Sequencer self-checking testbench around the model, failures
-     - at most 0 count
-     - not measured
-     - not built yet
-     - not measured
-   * - Sequencer reset test in Icarus, unknown outputs
-     - at most 0 count
-     - not measured
-     - not built yet
-     - not measured
-   * - Sequencer through the stock OpenROAD flow, routing and DRC violations
-     - at most 0 count
-     - not measured
-     - not built yet
-     - not measured
-   * - Sequencer worst setup slack, slow and fast corners, 5% derate
-     - at least 0 ns
-     - not measured
-     - not built yet
-     - not measured
-   * - Sequencer worst hold slack, slow and fast corners, 5% derate
-     - at least 0 ns
-     - not measured
-     - not built yet
-     - not measured
+   * - Pattern delayed by one period, worst sample error (% of full scale)
+     - at most 1.0 at tt, 1.5 at every corner
+     - 0.97
+     - 1.16
+     - 1.81
+   * - Transmission error (%)
+     - -1 to 1 (stretch -0.3 to 0.3)
+     - -0.35
+     - -0.94
+     - 0.70
+   * - THD of the delay path, 2J sine (dB)
+     - at most -50 at tt, -44 at every corner
+     - -55.3
+     - -52.6
+     - -50.6
+   * - Time from enable to ready (us)
+     - at most 2
+     - 1.9967
+     - 1.9967
+     - 1.9967
+   * - Output error when ready rises (%)
+     - -1 to 1
+     - 0.10
+     - 0.24
+     - -0.02
+   * - Power-down supply current (uA)
+     - at most 2
+     - 0.008
+     - 0.015
+     - 0.061
+   * - Regulator phase margin (deg)
+     - at least 45
+     - 58.7
+     - 63.9
+     - 57.7
+   * - Regulator gain margin (dB)
+     - at least 10
+     - 21.8
+     - 23.2
+     - 21.6
+   * - Common-mode loop phase margin (deg)
+     - at least 45
+     - 90.7
+     - 88.9
+     - 99.0
+   * - Common-mode loop gain margin (dB)
+     - at least 10
+     - 36.9
+     - 37.2
+     - 36.8
+   * - Delay cell alone, transmission error (%)
+     - -1 to 1
+     - 0.02
+     - -0.40
+     - 0.76
+   * - Least saturation margin at 1.62 V (mV)
+     - at least 50
+     - 119.5
+     - 91.3
+     - -87.7
+   * - Least saturation margin at 1.98 V (mV)
+     - at least 50
+     - 187.3
+     - 314.0
+     - -2.9
+   * - Bias start-up error, 1 and 100 us ramps (%)
+     - -1 to 1
+     - 0.0002
+     - -0.0005
+     - -0.0005
 
-The macro draws 0.72 mW at tt with a full-scale sine, sequencer and phase
-bus included and the next stage's rail current taken out. The sleep
-current is 9 nA at tt and 61 nA at ff_hot. J, the composite current set by
-the bias, is 14.6 uA at ss_cold, 15.1 uA at tt and 15.0 uA at ff_hot
-(startup bench).
+The macro draws 0.740 mW at tt with a full-scale sine, sequencer and phase
+bus included and the next stage's rail current taken out. The output
+offset is -10.4 % of J three sigma of 20 mismatch samples at tt (mean
+plus three sigma 8.7 %), against 5 %. J, the composite current set by the
+bias, is 14.6 uA at ss_cold, 15.1 uA at tt and 15.0 uA at ff_hot (startup
+bench).
+
+Four rows are not met. The offset and the saturation margin at ff_hot are
+set by the transconductor, and the pattern error at ff_hot by a coupling
+in the drawn cell. The transmission error at ss_cold misses its 0.3 %
+stretch goal. Each is listed in signoff/pending with its recorded attempts
+in the design failure notes. The model, the logic bench and the flow rows
+are not built yet.
+
+Layout
+------
+
+.. figure:: plots/s2i_delay_layout.png
+
+   s2i_delay, 114 um by 118 um, drawn by layout/s2i_delay.tcl (KLayout
+   picture from scripts/plot_layout.py). From the bottom: memory A NMOS
+   and PMOS rows, memory B NMOS and PMOS rows, dump composites. The
+   stored-gate MIM capacitors sit beside each memory's PMOS row.
+
+Each memory's coarse and fine composites of both sides form one
+common-centroid array of half-width devices (C+ F- C- F+ F+ C- F- C+) with
+a dummy at each end. The coupling devices sit beside their array and the
+switches beside their composites. Nets run on first metal stubs to one
+second metal track each in the channel between rows, and ports leave on
+third metal trunks at the left edge, where they are labelled. The cell is
+clean in the kit's KLayout DRC deck and in Magic, and matches its
+schematic in LVS.
 
 Curves
 ------
