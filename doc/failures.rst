@@ -342,9 +342,24 @@ Three layout changes were tried on the macro pattern bench:
      - 2.09 %
      - 1.87 %
 
+   * - iinp jogged one track up beside gfnap (1.92 to 1.01 fF)
+     - 1.37 %
+     - 1.38 %
+     - 1.23 %
+   * - the same jog with a vss piece in the freed track (0.14 fF)
+     - 0.97 %
+     - 1.59 %
+     - 1.47 %
+
 The vss track moved the top gate track beside the switch row's poly and
 added the phase-complement coupling. The vq tracks removed both 1.92 fF
 couplings but moved the tap-node balance, which traded the corners. The
+two local changes touched no other coupling onto a stored gate or tap
+node by more than 0.03 fF, and still traded the corners: with only the
+gfnap to iinp coupling removed from the extracted netlist, the tt error
+rises from 0.97 % to 1.54 % (ngspice on an edited copy of the tt run), so
+at tt that coupling offsets another error of the drawn cell that is still
+to be found. The
 drawn cell is kept as it was, and the delay row at ff_hot stays open. The
 NMOS stored gates carry no capacitor of their own beside the composite's
 gate capacitance (about 70 fF), so a fF of coupling moves the stored
