@@ -48,7 +48,9 @@ on 24 December 2026, with every block as a schematic except s2i_delay and
 its load copy, which are the extracted layout. The runs were
 `signoff sim crossings/iwavehold.toml startup` and
 `signoff sim crossings/iwavehold.toml regulator_loop cmfb_loop headroom`
-at the five crossing corners.
+and `signoff sim crossings/iwavehold.toml transmission` at the five
+crossing corners, and `signoff sim crossings/s2i_delay.toml
+cell_transmission` for the cell alone.
 
 Bias (startup bench)
 ~~~~~~~~~~~~~~~~~~~~
@@ -154,6 +156,38 @@ every device). It is the same fault as at ff_hot and stays open in
 signoff/pending under the headroom row. In that rerun the followers MSA
 and MSB come next (58.8 mV) and every composite keeps at least 200 mV. The
 other crossings were not rerun device by device.
+
+Transmission
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Macro (transmission)
+     - Delay cell alone (cell_transmission)
+   * - x_ss_cold_rc_low
+     - -0.64 %
+     - -0.24 %
+   * - x_ff_hot_low_supply
+     - 0.93 %
+     - 0.47 %
+   * - x_ff_hot_rc_high
+     - 0.78 %
+     - 0.70 %
+   * - x_sf
+     - 0.69 %
+     - 0.49 %
+   * - x_fs
+     - -1.04 %
+     - -0.34 %
+
+The cell alone meets its row (plus or minus 1 %) at every crossing. The
+macro misses at x_fs with -1.04 %, and comes within 0.07 % of the limit at
+x_ff_hot_low_supply. The phase buffer, sequencer, rail and bias work at
+every crossing, since both benches ran their whole records with the rail
+and reference up. The case is listed in signoff/pending as
+crossing_fs_transmission.
 
 Offset at the extreme corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
