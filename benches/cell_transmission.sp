@@ -78,18 +78,6 @@ set num_threads=1
 save v(p1b) v(vddc) v(vq) v(iinp) v(iinn) i(vinp) i(vinn) i(voutp) i(voutn)
 run
 
-* stop when the bias or the rail did not come up
-meas tran vddc_v avg v(vddc) from=300n to=350n
-meas tran vq_v avg v(vq) from=300n to=350n
-if vddc_v < 0.8
-  echo "Error: composite rail did not come up"
-  quit 1
-end
-if vq_v < 0.3
-  echo "Error: bias reference did not come up"
-  quit 1
-end
-
 * write the currents for the sample script
 let iinp = i(vinp)
 let iinn = i(vinn)

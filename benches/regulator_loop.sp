@@ -5,11 +5,12 @@
 .include ../spice/iwavehold_analog.spice
 
 * Hold full scale (2J) in the state p1a, the heaviest DC load on vddc. An operating
-* point over the states dump, p1a, p1b, p2a, p2 and p2b with 0 and +-2J held puts it
-* there at every corner: 398 uA through the pass device at tt, 383 uA at ss_cold and
-* 401 uA at ff_hot, against 390, 374 and 392 uA with no input. The states differ by
-* under 2 %, because the quiescent composites make most of the load. Cycles 4 and 7
-* leave cm_ctl held and iinp without a diode, so they have no DC state of their own.
+* point over the states dump, p1a, p1b, p2a, p2 and p2b with 0 and +-2J held put it
+* there at every corner, with the states within 2 % of each other, because the
+* quiescent composites make most of the load. With the three-composite termination the
+* pass device carries 425 uA at tt, 401 uA at ss_cold and 434 uA at ff_hot in this
+* state. Cycles 4 and 7 leave cm_ctl held and iinp without a diode, so they have no DC
+* state of their own.
 vmixp mixp 0 0.55
 vmixn mixn 0 0.15
 ven en 0 {vdd}

@@ -189,7 +189,9 @@ that sign-off does not run, and of the plan for the drawn cell found cases
      - The extraction's slowdown was measured on the pattern bench at tt
        as soon as the cell was drawn (1.56 times the schematic's CPU
        time). The offset and sleep records were shortened to what their
-       rows need, and the two configurations run side by side.
+       rows need, and the two configurations run side by side. CI took
+       1509 s on 8 cores, which leaves about 5 of the 10 minutes the
+       model bench and flow need.
      - CPU time record (doc/cpu_time.rst)
    * - 22
      - Dropping every wire-load estimate once the cell is drawn would lose
