@@ -122,6 +122,20 @@ The core now sets J mainly by the threshold difference between a
 standard-Vt diode (pfet_01v8) and a long low-Vt device with the resistor in
 its source. J is 14.6, 15.1 and 15.0 uA at ss_cold, tt and ff_hot.
 
+Bias spread at the skewed corners
+---------------------------------
+The standard-Vt against low-Vt core gave J of 10.6 uA at sf and 19.4 uA
+at fs (crossing run), because the two PMOS flavours move apart at the
+skewed corners. J under 11 uA leaves a 30 uA peak above 70 % of the
+class AB range, and at fs the larger currents took the macro's
+transmission error to -1.04 %. The core is now a high-Vt diode
+(pfet_01v8_hvt) against a standard-Vt twin of the same geometry, with
+the resistor in the twin's source. The two thresholds move together at
+sf and fs, so J is 14.2 and 14.4 uA there, and 12.7 to 18.0 uA at every
+sign-off and crossing corner (startup bench, `signoff sim` on both
+configurations). The same run at fs gives a transmission error of
+-0.29 %.
+
 Bias headroom at 1.62 V
 -----------------------
 A pfet_01v8 diode of W = 2 um, L = 4 um in the beta multiplier needed

@@ -13,8 +13,27 @@ C {devices/opin.sym} -300 90 0 0 {name=p4 lab=ib_gm}
 C {devices/opin.sym} -300 120 0 0 {name=p5 lab=ib_cm}
 C {devices/opin.sym} -300 150 0 0 {name=p6 lab=ib_reg}
 C {devices/opin.sym} -300 180 0 0 {name=p7 lab=ij}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M1
-L=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 0 0 0 {name=M1
+L=2
+W=4
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 30 0 1 {name=l1 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l2 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
+T {high-Vt diode; its Vt against M2 sets the current} 240 60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=M2
+L=2
 W=4
 nf=1
 mult=4
@@ -27,40 +46,21 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 30 0 1 {name=l1 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l2 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 320 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {standard-Vt diode, low overdrive; its Vt against M2 sets the current} 240 60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=M2
-L=9.7
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l5 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l6 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l7 sig_type=std_logic lab=rs}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l8 sig_type=std_logic lab=rs}
-T {long low-Vt device, body at its source; L trims J} 640 60 0 0 0.15 0.15 {}
+T {standard-Vt twin of M1, body at its source; L = 2 um halves the supply pull of L = 1 um} 640 60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1100 0 0 0 {name=R1
 W=1
-L=60
+L=79
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1100 30 0 1 {name=l10 sig_type=std_logic lab=rs}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l11 sig_type=std_logic lab=vss}
-T {source degeneration of M2} 1040 60 0 0 0.15 0.15 {}
+T {about 68 mV of threshold difference over 26 kOhm gives the 2.5 uA core} 1040 60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 0 {name=M3
 L=4
 W=2
@@ -251,8 +251,8 @@ C {devices/lab_pin.sym} 1480 600 0 0 {name=l49 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 1520 630 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 600 0 1 {name=l51 sig_type=std_logic lab=vss}
 T {cuts the NMOS branches} 1440 660 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 900 0 0 {name=M13
-L=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 900 0 0 {name=M13
+L=2
 W=4
 nf=1
 mult=24
@@ -262,7 +262,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 930 0 1 {name=l52 sig_type=std_logic lab=ij}
@@ -270,8 +270,8 @@ C {devices/lab_pin.sym} 280 900 0 0 {name=l53 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 320 870 0 1 {name=l54 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 900 0 1 {name=l55 sig_type=std_logic lab=vdd}
 T {J = 24 units of the core unit} 240 960 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 900 0 0 {name=M14
-L=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 700 900 0 0 {name=M14
+L=2
 W=4
 nf=1
 mult=16
@@ -281,7 +281,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 720 930 0 1 {name=l56 sig_type=std_logic lab=ib_gm}
@@ -289,8 +289,8 @@ C {devices/lab_pin.sym} 680 900 0 0 {name=l57 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 720 870 0 1 {name=l58 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 720 900 0 1 {name=l59 sig_type=std_logic lab=vdd}
 T {10 uA} 640 960 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 900 0 0 {name=M15
-L=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 900 0 0 {name=M15
+L=2
 W=4
 nf=1
 mult=8
@@ -300,7 +300,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1120 930 0 1 {name=l60 sig_type=std_logic lab=ib_cm}
@@ -308,8 +308,8 @@ C {devices/lab_pin.sym} 1080 900 0 0 {name=l61 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1120 870 0 1 {name=l62 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1120 900 0 1 {name=l63 sig_type=std_logic lab=vdd}
 T {5 uA} 1040 960 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 900 0 0 {name=M16
-L=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1500 900 0 0 {name=M16
+L=2
 W=4
 nf=1
 mult=8
@@ -319,7 +319,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1520 930 0 1 {name=l64 sig_type=std_logic lab=ib_reg}

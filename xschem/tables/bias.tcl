@@ -13,10 +13,12 @@ port ib_cm out
 port ib_reg out
 port ij out
 
-# Core
-device   M1  pfet_01v8     pg  pg  vdd vdd W=4 L=1 m=4   "standard-Vt diode, low overdrive; its Vt against M2 sets the current"
-device   M2  pfet_01v8_lvt ng  pg  rs  rs  W=4 L=9.7     "long low-Vt device, body at its source; L trims J"
-resistor R1  res_high_po   vdd rs  vss     W=1 L=60      "source degeneration of M2"
+# Core: J = (Vt of pfet_01v8_hvt - Vt of pfet_01v8)/R1, the two devices of one
+# geometry. The two thresholds move together at the skewed corners (sf and fs
+# within 1 % of each other), so J follows R1 and a small positive temperature term.
+device   M1  pfet_01v8_hvt pg  pg  vdd vdd W=4 L=2 m=4   "high-Vt diode; its Vt against M2 sets the current"
+device   M2  pfet_01v8     ng  pg  rs  rs  W=4 L=2 m=4   "standard-Vt twin of M1, body at its source; L = 2 um halves the supply pull of L = 1 um"
+resistor R1  res_high_po   vdd rs  vss     W=1 L=79      "about 68 mV of threshold difference over 26 kOhm gives the 2.5 uA core"
 device   M3  nfet_01v8_lvt pg  ng  vss vss W=2 L=4       "long L against vdd"
 device   M4  nfet_01v8_lvt ng  ng  vss vss W=2 L=4       "matches M3"
 row
@@ -36,9 +38,9 @@ device   M12 nfet_01v8     ng   en_b vss vss W=1 L=0.15   "cuts the NMOS branche
 row
 
 # Outputs
-device   M13 pfet_01v8     ij     pg vdd vdd W=4 L=1 m=24 "J = 24 units of the core unit"
-device   M14 pfet_01v8     ib_gm  pg vdd vdd W=4 L=1 m=16 "10 uA"
-device   M15 pfet_01v8     ib_cm  pg vdd vdd W=4 L=1 m=8  "5 uA"
-device   M16 pfet_01v8     ib_reg pg vdd vdd W=4 L=1 m=8  "5 uA"
+device   M13 pfet_01v8_hvt ij     pg vdd vdd W=4 L=2 m=24 "J = 24 units of the core unit"
+device   M14 pfet_01v8_hvt ib_gm  pg vdd vdd W=4 L=2 m=16 "10 uA"
+device   M15 pfet_01v8_hvt ib_cm  pg vdd vdd W=4 L=2 m=8  "5 uA"
+device   M16 pfet_01v8_hvt ib_reg pg vdd vdd W=4 L=2 m=8  "5 uA"
 
 write_schematic
