@@ -45,12 +45,14 @@ Results
 
 Every figure below comes from `signoff sim` on crossings/iwavehold.toml
 on 24 December 2026, with every block as a schematic except s2i_delay and
-its load copy, which are the extracted layout. The runs were
-`signoff sim crossings/iwavehold.toml startup` and
-`signoff sim crossings/iwavehold.toml regulator_loop cmfb_loop headroom`
+its load copy, which are the extracted layout, and with the bias core of
+a high-Vt diode against a standard-Vt twin. The runs were
+`signoff sim crossings/iwavehold.toml startup`,
+`signoff sim crossings/iwavehold.toml headroom regulator_loop cmfb_loop`
 and `signoff sim crossings/iwavehold.toml transmission` at the five
 crossing corners, and `signoff sim crossings/s2i_delay.toml
-cell_transmission` for the cell alone.
+cell_transmission` for the cell alone, each with `--corner` naming the
+crossings.
 
 Bias (startup bench)
 ~~~~~~~~~~~~~~~~~~~~
@@ -60,30 +62,30 @@ Bias (startup bench)
 
    * - Corner
      - J
-     - Start-up error, 1 us and 100 us ramps
+     - Start-up error, 1 us ramp
    * - x_ss_cold_rc_low
-     - 15.65 uA
-     - within 0.001 %
+     - 18.05 uA
+     - 0.004 %
    * - x_ff_hot_low_supply
-     - 14.07 uA
-     - within 0.001 %
+     - 13.62 uA
+     - 0.137 %
    * - x_ff_hot_rc_high
-     - 14.18 uA
-     - within 0.001 %
+     - 12.66 uA
+     - 0.099 %
    * - x_sf
-     - 10.57 uA
-     - within 0.001 %
+     - 14.24 uA
+     - 0.046 %
    * - x_fs
-     - 19.37 uA
-     - within 0.001 %
+     - 14.37 uA
+     - 0.036 %
 
-The bias starts at every crossing. J at x_sf is 10.57 uA, under the
-11 uA floor that keeps a 30 uA peak within 70 % of the class AB range
-(71 % there). J follows the threshold difference between the standard-Vt
-and low-Vt PMOS of the core, which the skewed corners move apart, and its
-spread from x_sf to x_fs (1.83 times) is wider than the 11 to 20 uA window
-allows (1.82 times), so no trim of the resistor alone brings both inside.
-The case is listed in signoff/pending as crossing_sf_j.
+The bias starts at every crossing and keeps J inside the 11 to 20 uA
+window. With the earlier core of a standard-Vt diode against a long
+low-Vt device, J was 10.57 uA at x_sf and 19.37 uA at x_fs, because the
+two PMOS flavours move apart at the skewed corners. The high-Vt and
+standard-Vt twins move together, so J now follows the resistor corner and
+a small positive temperature term. The sign-off corners give 15.05 uA
+(tt), 13.54 uA (ss_cold) and 16.72 uA (ff_hot).
 
 Rail regulator and common-mode loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -97,30 +99,30 @@ Rail regulator and common-mode loop
      - cmfb_loop phase margin (worst state)
      - gain margin
    * - x_ss_cold_rc_low
-     - 64.3 deg
-     - 22.8 dB
-     - 88.7 deg
-     - 37.4 dB
+     - 66.5 deg
+     - 23.3 dB
+     - 88.5 deg
+     - 38.6 dB
    * - x_ff_hot_low_supply
      - 59.8 deg
-     - 22.4 dB
+     - 22.5 dB
      - 98.5 deg
      - 36.8 dB
    * - x_ff_hot_rc_high
-     - 58.4 deg
-     - 22.5 dB
+     - 58.7 deg
+     - 22.7 dB
      - 99.0 deg
-     - 37.0 dB
+     - 37.2 dB
    * - x_sf
-     - 58.6 deg
-     - 22.2 dB
-     - 90.7 deg
-     - 37.6 dB
+     - 57.8 deg
+     - 21.6 dB
+     - 90.6 deg
+     - 37.3 dB
    * - x_fs
-     - 59.1 deg
-     - 21.7 dB
+     - 60.3 deg
+     - 22.3 dB
      - 92.0 deg
-     - 35.9 dB
+     - 36.5 dB
 
 Both loops hold their margins at every crossing (limits 45 deg and 10 dB).
 
@@ -134,28 +136,29 @@ Headroom
      - 1.62 V
      - 1.98 V
    * - x_ss_cold_rc_low
-     - 82.6 mV
-     - 305.4 mV
+     - 62.3 mV
+     - 306.9 mV
    * - x_ff_hot_low_supply
-     - -59.7 mV
-     - 16.7 mV
+     - -61.4 mV
+     - 16.0 mV
    * - x_ff_hot_rc_high
-     - -41.9 mV
-     - 30.2 mV
+     - -48.1 mV
+     - 25.4 mV
    * - x_sf
-     - 154.6 mV
-     - 271.8 mV
+     - 113.1 mV
+     - 275.8 mV
    * - x_fs
-     - -80.1 mV
-     - 14.1 mV
+     - -115.7 mV
+     - 1.3 mV
 
-The headroom row (at least 50 mV) misses wherever the NMOS is fast. The
-least margin at x_fs, 1.62 V, is the transconductor's output device MIA
-(-57.7 mV, then MIB at -53.9 mV, from a rerun of the same deck that prints
-every device). It is the same fault as at ff_hot and stays open in
-signoff/pending under the headroom row. In that rerun the followers MSA
-and MSB come next (58.8 mV) and every composite keeps at least 200 mV. The
-other crossings were not rerun device by device.
+The headroom row (at least 50 mV) misses wherever the NMOS is fast. A
+rerun of the same decks that prints every device at the ends of p1b and
+p2b puts the transconductor's output devices first at each of these
+crossings: MIA at -76.4 mV and MIB at -65.5 mV at x_fs, 1.62 V, MIA at
+14.8 mV at x_fs, 1.98 V, MIA at -47.2 mV at x_ff_hot_low_supply, 1.62 V,
+and MIA at -34.7 mV at x_ff_hot_rc_high, 1.62 V. The next devices keep
+80 mV or more. This is the fault of the headroom row at ff_hot and stays
+open in signoff/pending as crossing_fast_nmos_headroom.
 
 Transmission
 ~~~~~~~~~~~~
@@ -167,36 +170,40 @@ Transmission
      - Macro (transmission)
      - Delay cell alone (cell_transmission)
    * - x_ss_cold_rc_low
-     - -0.64 %
-     - -0.24 %
+     - -0.74 %
+     - -0.30 %
    * - x_ff_hot_low_supply
-     - 0.93 %
-     - 0.47 %
+     - 1.07 %
+     - 0.60 %
    * - x_ff_hot_rc_high
-     - 0.78 %
-     - 0.70 %
+     - 1.29 %
+     - 0.79 %
    * - x_sf
-     - 0.69 %
-     - 0.49 %
+     - -0.12 %
+     - 0.24 %
    * - x_fs
-     - -1.04 %
-     - -0.34 %
+     - -0.29 %
+     - -0.33 %
 
 The cell alone meets its row (plus or minus 1 %) at every crossing. The
-macro misses at x_fs with -1.04 %, and comes within 0.07 % of the limit at
-x_ff_hot_low_supply. The phase buffer, sequencer, rail and bias work at
-every crossing, since both benches ran their whole records with the rail
-and reference up. The case is listed in signoff/pending as
-crossing_fs_transmission.
+macro misses at the two fast, hot crossings, where J is lowest (12.7 to
+13.6 uA) and the transconductor's output devices are at the edge of
+saturation, so its output current follows the cell's input node while
+the sample settles. With the earlier bias core the same crossings gave
+0.93 % and 0.78 %, and x_fs gave -1.04 %. The case stays open in
+signoff/pending as crossing_hot_transmission. The phase buffer,
+sequencer, rail and bias work at every crossing, since each bench ran its
+whole record with the rail and reference up.
 
 Offset at the extreme corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The offset row runs its 20 mismatch samples at tt only in sign-off. The
-same 20 seeds were run at ss_cold and ff_hot with
+The offset row runs its 20 mismatch samples at tt only in sign-off. With
+the earlier bias core, the same 20 seeds were run at ss_cold and ff_hot with
 `signoff sim crossings/iwavehold.toml offset --corner ss_cold,ff_hot`
 (extracted cell). The sigma of the offset is 2.98 % of J at ss_cold and
 3.5 % of J at ff_hot, and three sigma about the mean reaches -11.2 % of J
 at ff_hot, against 5 %. The transconductor's sources carry more current
 at ff_hot, so the same threshold mismatch gives more offset. This stays
-open with the offset row.
+open with the offset row. The seeds were not rerun at these corners after
+the bias change.

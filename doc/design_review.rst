@@ -220,6 +220,17 @@ that sign-off does not run, and of the plan for the drawn cell found cases
      - The path and matching switches sit beside each memory, which brings
        the taps to 10 to 13 fF.
      - cell_transmission at three corners on the extracted cell
+   * - 25
+     - The bias core that set J by the threshold difference of a
+       standard-Vt and a low-Vt PMOS gave 10.6 uA at sf and 19.4 uA at fs,
+       since the two flavours move apart at the skewed corners. At fs the
+       macro's transmission error was -1.04 %.
+     - high
+     - J is set by a high-Vt PMOS diode against a standard-Vt twin of the
+       same geometry, whose thresholds move together at sf and fs. J is
+       12.7 to 18.0 uA at every sign-off and crossing corner.
+     - startup bench at the sign-off corners and the crossing runs;
+       transmission at the fs crossing
 
 Distortion split at ff_hot
 --------------------------

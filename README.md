@@ -5,7 +5,7 @@ differential baseband current by exactly one sample period (100 ns at
 10 MS/s) in a class AB S2I switched-current delay cell, and it sleeps
 between bursts. A degenerated transconductor turns the mixer's voltage into
 current, two class AB S2I memories in cascade hold each sample for one
-period, and a common-mode loop, a rail regulator, a beta-multiplier bias, a
+period, and a common-mode loop, a rail regulator, a threshold-difference bias, a
 phase buffer and a SystemVerilog sequencer complete it. Everything is at
 transistor level.
 
@@ -20,7 +20,7 @@ transistor level.
              +------+                          +----------------+  +--------------+   +-----------+
                                                | rail_regulator |  | phase_buffer |<--| sequencer |<-- clk
  en --> bias, rail_regulator, transconductor,  +----------------+  +--------------+   +-----------+--> ready
-        cmfb, sequencer                         bias: PMOS-core beta multiplier with start-up and power-down
+        cmfb, sequencer                         bias: PMOS threshold-difference core, start-up, power-down
 ```
 
 Each memory stores a current on two composites of nfet_01v8_lvt under
