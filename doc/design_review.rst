@@ -232,18 +232,20 @@ that sign-off does not run, and of the plan for the drawn cell found cases
      - startup bench at the sign-off corners and the crossing runs;
        transmission at the fs crossing
 
-Distortion split at ff_hot
---------------------------
+Distortion split at ss_cold
+---------------------------
 
 The budget gives each block -59 dB so that the two stay under -53 dB when
 their harmonics add in phase, which the -50 dB row at tt needs. The
-transconductor meets that at tt (-62.6 dB) and ss_cold (-63.2 dB) but
-gives -53.7 dB at ff_hot (thd bench, gm_thd_db, whole sign-off run on the
-extracted cell). At ff_hot the row is -44 dB, so the transconductor's
--53.7 dB leaves the delay cell up to -47.5 dB even with the harmonics in
+transconductor meets that at tt (-63.0 dB) and ff_hot (-62.6 dB) but
+gives -56.9 dB at ss_cold (thd bench, gm_thd_db, whole sign-off run on the
+extracted cell). At ss_cold the row is -44 dB, so the transconductor's
+-56.9 dB leaves the delay cell up to -44.2 dB even with the harmonics in
 phase. The macro measures -50.6 dB there, 6.6 dB inside the row, and
--55.3 dB at tt, 5.3 dB inside the -50 dB row. The split at ff_hot is
-therefore transconductor -53.7 dB against a cell share of -47.5 dB.
+-54.4 dB at tt, 4.4 dB inside the -50 dB row. The split at ss_cold is
+therefore transconductor -56.9 dB against a cell share of -44.2 dB. With
+the earlier bias core the same split held at ff_hot instead
+(transconductor -53.7 dB, macro -50.6 dB).
 
 Pattern error on the drawn cell
 -------------------------------
@@ -252,7 +254,9 @@ On the schematic cell the pattern error was 0.85 % of full scale at tt,
 0.69 % at ss_cold and 0.24 % at ff_hot. Sampled one period apart, the
 error at tt comes mostly from the transconductor's output current still
 ringing at the end of p1b, after the cell has left iinp floating in cycle
-4. On the extracted cell the figures are 0.97 %, 1.16 % and 1.81 %, and the
-ff_hot row fails because of a 1.9 fF coupling from the input track onto a
-floating stored gate. The attempts and their figures are in the design
-failure notes, and the row stays open in signoff/pending.
+4. On the extracted cell the figures are 0.99 %, 1.15 % and 1.47 % (whole
+sign-off run with the bias of high-Vt and standard-Vt twins), inside the
+1.0 % row at tt and the 1.5 % row at every corner. At tt the figure is
+only 0.006 points inside its row. With the earlier bias core, ff_hot gave 1.81 % because a 1.9 fF
+coupling from the input track onto a floating stored gate moves it; the
+layout attempts on that coupling are in the design failure notes.

@@ -51,36 +51,34 @@ the specification's. Note that signoff's own table marks the macro rows
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Pattern delayed by one period, worst sample error, typical corner | at most 1 % of full scale | 0.971 % | tt | met |
-| Pattern delayed by one period, worst sample error, every corner | at most 1.5 % of full scale | 1.815 % | ff_hot | missed (open) |
-| Transmission error, transconductor output current to macro output current | -1 to 1 % | -0.938 % | ss_cold | met |
-| Transmission error, stretch goal | -0.3 to 0.3 % | -0.938 % | ss_cold | missed (stretch) |
-| THD of the delay path, 2J sine, typical corner | at most -50 dB | -55.3 dB | tt | met |
-| THD of the delay path, 2J sine, every corner | at most -44 dB | -50.6 dB | ff_hot | met |
-| Output offset, three sigma of mismatch, no trim | -5 to 5 % of J | -10.4 % of J | tt | missed (open) |
-| Time from enable to ready | at most 2 us | 1.9967 us | tt | met |
-| Output error against its final DC value when ready rises | -1 to 1 % | 0.236 % | ss_cold | met |
-| Supply power at 1.8 V and 27 C, sequencer included | at most 1 mW | 0.740 mW | tt | met |
-| Power-down supply current | at most 2 uA | 0.061 uA | ff_hot | met |
-| Least saturation margin, composites, pass device and transconductor | at least 50 mV | -87.7 mV | ff_hot, 1.62 V | missed (open) |
-| Composite rail regulator, phase margin | at least 45 deg | 57.7 deg | ff_hot | met |
-| Composite rail regulator, gain margin | at least 10 dB | 21.6 dB | ff_hot | met |
-| Common-mode current loop, phase margin | at least 45 deg | 88.9 deg | ss_cold | met |
-| Common-mode current loop, gain margin | at least 10 dB | 36.8 dB | ff_hot | met |
-| Bias current 1 us after the supply ramp, against its enabled value | -1 to 1 % | -0.00055 % | ss_cold, 1 us ramp | met |
-| Transmission error of the delay cell alone (s2i_delay configuration) | -1 to 1 % | 0.758 % | ff_hot | met |
+| Pattern delayed by one period, worst sample error, typical corner | at most 1 % of full scale | 0.994 % | tt | met |
+| Pattern delayed by one period, worst sample error, every corner | at most 1.5 % of full scale | 1.471 % | ff_hot | met |
+| Transmission error, transconductor output current to macro output current | -1 to 1 % | -0.795 % | ss_cold | met |
+| Transmission error, stretch goal | -0.3 to 0.3 % | -0.795 % | ss_cold | missed (stretch) |
+| THD of the delay path, 2J sine, typical corner | at most -50 dB | -54.4 dB | tt | met |
+| THD of the delay path, 2J sine, every corner | at most -44 dB | -50.6 dB | ss_cold | met |
+| Output offset, three sigma of mismatch, no trim | -5 to 5 % of J | 6.53 % of J | tt | missed (open) |
+| Time from enable to ready | at most 2 us | 1.9967 us | ff_hot | met |
+| Output error against its final DC value when ready rises | -1 to 1 % | 0.580 % | ss_cold | met |
+| Supply power at 1.8 V and 27 C, sequencer included | at most 1 mW | 0.745 mW | tt | met |
+| Power-down supply current | at most 2 uA | 0.060 uA | ff_hot | met |
+| Least saturation margin, composites, pass device and transconductor | at least 50 mV | -80.3 mV | ff_hot, 1.62 V | missed (open) |
+| Composite rail regulator, phase margin | at least 45 deg | 57.2 deg | ff_hot | met |
+| Composite rail regulator, gain margin | at least 10 dB | 21.4 dB | ff_hot | met |
+| Common-mode current loop, phase margin | at least 45 deg | 89.1 deg | ss_cold | met |
+| Common-mode current loop, gain margin | at least 10 dB | 36.7 dB | ff_hot | met |
+| Bias current 1 us after the supply ramp, against its enabled value | -1 to 1 % | 0.030 % | ff_hot, 1 us ramp | met |
+| Transmission error of the delay cell alone (s2i_delay configuration) | -1 to 1 % | 0.648 % | ff_hot | met |
 | Model against transistors, and model SNDR (stretch) | | not measured | | not built yet |
 | Sequencer logic bench, reset test, flow violations and slack | | not measured | | not built yet |
 
 The s2i_delay configuration passes DRC in the kit's KLayout deck and in
 Magic, LVS, and its planted layout fault (a stored-gate capacitor's bottom
 plate on vss, caught by LVS). Every open row and every part not built yet
-is listed with its reason in signoff/pending, which CI prints. The three
+is listed with its reason in signoff/pending, which CI prints. The two
 open rows have recorded attempts in doc/failures.rst: the transconductor
-sets the offset and the headroom at fast NMOS corners, and a 1.9 fF
-coupling from the input track onto a stored gate sets the pattern error of
-the drawn cell at ff_hot. Crossing runs outside CI are recorded in
-doc/crossings.rst.
+sets the offset and the headroom at fast NMOS corners. Crossing runs
+outside CI are recorded in doc/crossings.rst.
 
 ## Commands
 
