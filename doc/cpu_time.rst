@@ -62,6 +62,6 @@ a copy of the shared folder beside it, 8 cores, 24 December 2026, with the
 bias of high-Vt and standard-Vt twins) took 1178 s. The macro
 configuration's spec check took 1174 s of it and the delay cell's 240 s,
 side by side. Earlier clean-clone runs with the previous bias core took
-1370 s and 1509 s, because the machine carried other work during them.
+1370 s and 1509 s.
 That leaves about 10 minutes of the 30 planned for the model bench and
 the flow.
