@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all setup build netlists rtl layout schematics plots test tcltest signoff crossings clean
+.PHONY: all setup build netlists rtl layout schematics plots test tcltest signoff crossings model model-check clean
 
 # Main run: build everything, then the pattern bench at the typical corner
 all: setup build
@@ -33,12 +33,16 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 	$(XSCHEM) -o $(BUILD)/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-# Sequencer for d_cosim, and its gate netlist for the power benches
-rtl: $(BUILD)/rtl/sequencer.vvp $(BUILD)/rtl/sequencer_gates.spice
+# Sequencer for d_cosim, its gate netlist for the power benches, and the model's testbench
+rtl: $(BUILD)/rtl/sequencer.vvp $(BUILD)/rtl/sequencer_gates.spice $(BUILD)/rtl/model_tb.vvp
 
 $(BUILD)/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	@mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -s sequencer_cosim -o $@ rtl/sequencer.sv rtl/sequencer_cosim.sv
+
+$(BUILD)/rtl/model_tb.vvp: rtl/sequencer.sv rtl/iwavehold_model.sv benches/model/model_tb.sv
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -s model_tb -o $@ $^
 
 $(BUILD)/rtl/sequencer_gates.v: rtl/sequencer.sv rtl/synth.tcl
 	@mkdir -p $(BUILD)/rtl
@@ -73,6 +77,18 @@ plots: build
 	signoff sim signoff/iwavehold.toml thd --corner tt --out $(BUILD)/signoff/plot_thd
 	tclsh scripts/plot_datasheet.tcl $(BUILD)/signoff/plot_pattern/spec/pattern/tt/waves.txt $(BUILD)/signoff/plot_thd/spec/thd/tt/waves.txt doc/plots
 	$${PYTHON_EXE:-python3} scripts/plot_layout.py $(BUILD)/layout/s2i_delay.gds doc/plots/s2i_delay_layout.png
+
+# Model bench alone at the typical corner
+model: build
+	signoff sim signoff/iwavehold.toml model --corner tt --out $(BUILD)/signoff/model_tt
+
+# Model transmission at tt against the transmission row, the planted fault's own test
+# signoff sim exits 1 when the agreement row misses, which is not this check,
+# so its status is ignored. Only a finished run writes the record read next.
+model-check: build
+	rm -rf $(BUILD)/model_check
+	-signoff sim signoff/iwavehold.toml model --corner tt --out $(BUILD)/model_check
+	tclsh scripts/model_check.tcl $(BUILD)/model_check/spec/model/tt/model_parameters.txt signoff/iwavehold.limits.toml
 
 # Tests: measurement scripts, then every sign-off configuration
 test: setup build tcltest signoff
