@@ -62,7 +62,7 @@ proc expand {path {depth 0}} {
 # Write a block deck with the corner's header and netlist, and run it
 # The title line and .end of the deck are replaced. ngspice lowers the case
 # of d_cosim's sim_args, so the sequencer is linked into the run folder.
-proc simulate {name deck outputs} {
+proc simulate {name deck outputs {parameters {}}} {
     set folder [setting SIGNOFF_DIR]
     set body [expand [file join $::root $deck]]
     set body [regsub {^[^\n]*\n} $body ""]
@@ -70,7 +70,11 @@ proc simulate {name deck outputs} {
     set body [string map [list {$ROOT/build/rtl/sequencer.vvp} ./sequencer.vvp] $body]
     set text "* $name for the model at [setting SIGNOFF_CORNER]\n"
     append text ".include \"[setting SIGNOFF_HEADER]\"\n.include \"[setting SIGNOFF_NETLIST]\"\n"
-    append text $body "\n.end\n"
+    append text $body \n
+    dict for {key value} $parameters {
+        append text ".param $key=$value\n"
+    }
+    append text ".end\n"
     write_text [file join $folder $name.sp] $text
     foreach output $outputs {
         file delete -force [file join $folder $output]
@@ -238,10 +242,15 @@ proc main {} {
     file link -symbolic [file join $folder sequencer.vvp] $sequencer
 
     # Block runs
-    simulate gm benches/model/gm.sp gm_sweep.txt
+    set gm_log [simulate gm benches/model/gm.sp gm_sweep.txt]
+    set source [dict create rsource [echoed $gm_log source_resistance_ohm] csource [echoed $gm_log source_capacitance_f]]
+    if {[dict get $source rsource] <= 0 || [dict get $source csource] <= 0} {
+        error "the transconductor's output admittance at 200 MHz is not a resistor and capacitor: $source"
+    }
+    progress [format "source: %.4g Ohm and %.4g F between iinp and iinn" [dict get $source rsource] [dict get $source csource]]
     simulate wake benches/model/wake.sp wake_settle.txt
-    set noise_log [simulate noise benches/model/noise.sp {}]
-    simulate staircase benches/model/staircase.sp staircase.txt
+    set noise_log [simulate noise benches/model/noise.sp {} $source]
+    simulate staircase benches/model/staircase.sp staircase.txt $source
 
     # Fit the parameters
     set parameters [fit_transconductor $folder]
@@ -251,7 +260,8 @@ proc main {} {
     set noise_v [echoed $noise_log gate_noise_v_rms]
     dict set parameters noise_a_rms [fit::sampled_noise $noise_v $impedance]
     dict set parameters wake_tau_s [fit_wake $folder]
-    set fitted [dict merge $cell $parameters]
+    set fitted [dict merge $cell $parameters [dict create source_resistance_ohm [dict get $source rsource] \
+        source_capacitance_f [dict get $source csource]]]
     dict for {name value} $fitted {
         progress [format "%s %.6g" $name $value]
     }

@@ -30,8 +30,8 @@ vhold_b hold_b 0 {vdd}
 xgm vdd 0 vinp vinn gmp gmn cm_ctl ib_gm en transconductor
 xcm vdd 0 iinp iinn vq cm_ctl ib_cm en hold hold_b cmfb
 
-* test current for the output resistance, zero in the sweep
-itest iinn iinp dc 0
+* test current for the output admittance, zero in the sweep
+itest iinn iinp dc 0 ac 0
 
 * output probes and loads
 vgmp gmp iinp 0
@@ -55,18 +55,18 @@ if (vddc_v < 0.8) or (vq_v < 0.3)
   quit 1
 end
 
-* Output resistance to a signal current at zero input: 1 uA of signal
-* current pushed into the loads moves the nodes and the transconductor's
-* output, as a floating resistor between iinp and iinn would.
-let signal_zero = (i(vgmp) - i(vgmn))/2
-let node_zero = v(iinp) - v(iinn)
-set signal_zero_a = $&signal_zero
-set node_zero_v = $&node_zero
-alter itest dc = 1u
-op
-let output_resistance_ohm = -(v(iinp) - v(iinn) - $node_zero_v)/((i(vgmp) - i(vgmn))/2 - $signal_zero_a)
-echo "output_resistance_ohm: $&output_resistance_ohm"
-alter itest dc = 0
+* Output admittance to a signal current at 200 MHz, about the bandwidth of
+* the cell's diode-connected input while it samples. The local loops raise
+* the conductance there far above its DC value, and the staircase's source
+* takes it as a floating resistor and capacitor between iinp and iinn.
+alter itest ac = 1
+ac lin 1 200meg 200meg
+let admittance = -((i(vgmp) - i(vgmn))/2)/(v(iinp) - v(iinn))
+let source_resistance_ohm = 1/real(admittance)
+let source_capacitance_f = imag(admittance)/(2*pi*200e6)
+echo "source_resistance_ohm: $&source_resistance_ohm"
+echo "source_capacitance_f: $&source_capacitance_f"
+alter itest ac = 0
 
 * sweep the differential input
 dc vdiff -0.5 0.5 0.01

@@ -33,11 +33,15 @@ vr_hold r_hold 0 0
 xbuf vdd 0 r_p1 r_p1a r_p1b r_p2 r_p2a r_p2b r_dump r_hold
 + p1 p1_b p1a p1a_b p1b p1b_b p2 p2_b p2a p2a_b p2b p2b_b dump dump_b hold hold_b phase_buffer
 
-* delay cell, input from a floating source through 300 kOhm
+* Delay cell, fed as in the staircase. The source resistor is noiseless,
+* because it stands for the transconductor's loop-raised conductance, not
+* for a resistor, and only the memory's own noise is estimated here.
+.param rsource=72k csource=30f
 xdut iinp iinn ioutp ioutn vddc vq 0
 + p1 p1_b p1a p1a_b p1b p1b_b p2 p2_b p2a p2a_b p2b p2b_b dump dump_b s2i_delay
 isource iinn iinp dc 0 ac 1
-rsource iinp iinn 300k
+rsource iinp iinn {rsource} noisy=0
+csource iinp iinn {csource}
 cw_iinp iinp 0 10f
 cw_iinn iinn 0 10f
 
