@@ -15,23 +15,23 @@ module iwavehold_model (
     // (extracted delay cell); every one can be set at run time as +NAME=VALUE.
 
     // Transconductor, at 0.35 V input common mode
-    real gm_s              = 75.46e-6;   // A/V, signal current per volt of vinp - vinn
-    real gm_offset_a       = 0.0;        // A, signal current at zero input
-    real gm_a2_per_a       = 0.0;        // 1/A, i = x + a2 x^2 + a3 x^3 with x = gm_s (vinp - vinn)
-    real gm_a3_per_a2      = 0.0;        // 1/A^2
+    real gm_s              = 76.04e-6;    // A/V, signal current per volt of vinp - vinn
+    real gm_offset_a       = 0.0;         // A, signal current at zero input
+    real gm_a2_per_a       = -1.2e-8;     // 1/A, i = x + a2 x^2 + a3 x^3 with x = gm_s (vinp - vinn)
+    real gm_a3_per_a2      = -1.288e6;    // 1/A^2
 
     // One memory step (memory A, then memory B, apply the same)
-    real memory_gain_error = 0.0;        // y = (1 + e) x + offset + a2 x^2 + a3 x^3
-    real memory_offset_a   = 0.0;        // A
-    real memory_a2_per_a   = 0.0;        // 1/A
-    real memory_a3_per_a2  = 0.0;        // 1/A^2
+    real memory_gain_error = -1.616e-3;   // y = (1 + e) x + offset + a2 x^2 + a3 x^3
+    real memory_offset_a   = -42.6e-9;    // A
+    real memory_a2_per_a   = 61.3;        // 1/A
+    real memory_a3_per_a2  = 0.508e6;     // 1/A^2
 
     // Sampled noise, an estimate from .noise
-    real noise_a_rms       = 0.0;        // A, signal current added at each memory step
+    real noise_a_rms       = 46.4e-9;     // A, signal current added at each memory step
     integer noise_seed     = 1;
 
     // Wake
-    real wake_tau_s        = 100e-9;     // s, bias and rail settling after en rises
+    real wake_tau_s        = 118.3e-9;    // s, bias and rail settling after en rises
 
     real input_a;                        // transconductor output, A
     real memory_a;                       // A, stored by memory A

@@ -82,6 +82,11 @@ set model_build [catch {exec iverilog -g2012 -s model_tb -o $model_vvp \
     [file join $root rtl sequencer.sv] [file join $root rtl iwavehold_model.sv] \
     [file join $root benches model model_tb.sv] 2>@1} model_build_message]
 
+# Parameters of an ideal model, after a test's own, since the first of a name counts
+set baseline {+gm_s=75.46e-6 +gm_offset_a=0 +gm_a2_per_a=0 +gm_a3_per_a2=0
+    +memory_gain_error=0 +memory_offset_a=0 +memory_a2_per_a=0 +memory_a3_per_a2=0
+    +noise_a_rms=0 +wake_tau_s=100e-9}
+
 # Run the model on DC steps and return its samples after the warm-up
 proc model_run {name steps arguments {after 350}} {
     if {$::model_build} {
@@ -90,7 +95,7 @@ proc model_run {name steps arguments {after 350}} {
     set steps_path [write_file [file join $::scratch $name.steps] $steps]
     set out [file join $::scratch $name.txt]
     puts "model.test: running the model ($name)"
-    exec vvp -n $::model_vvp +out=$out +steps=$steps_path {*}$arguments
+    exec vvp -n $::model_vvp +out=$out +steps=$steps_path {*}$arguments {*}$::baseline
     fit::read_samples $out $after
 }
 
