@@ -202,7 +202,7 @@ proc fit_wake {folder} {
     set taus {}
     foreach name {vddc vq j} {
         set tau [fit::settling_tau $times [waves::column $waves $name] [lindex $edges 0]]
-        progress [format "wake: %s settles with %.1f ns" $name [expr {$tau * 1e9}]]
+        progress [format "wake: %s time constant %.1f ns" $name [expr {$tau * 1e9}]]
         lappend taus $tau
     }
     lassign [alive::check $waves] rail reference
