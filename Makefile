@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all setup build netlists rtl layout schematics plots test tcltest signoff crossings clean
+.PHONY: all setup build netlists rtl layout schematics plots test tcltest logic signoff crossings clean
 
 # Main run: build everything, then the pattern bench at the typical corner
 all: setup build
@@ -82,6 +82,10 @@ tcltest: $(BUILD)/rtl/sequencer.vvp
 	iverilog -g2012 -o $(BUILD)/rtl/sequencer_tb.vvp rtl/sequencer.sv tests/sequencer_tb.sv
 	vvp -n $(BUILD)/rtl/sequencer_tb.vvp | tee $(BUILD)/rtl/sequencer_tb.log
 	grep -q '^failures = 0$$' $(BUILD)/rtl/sequencer_tb.log && grep -q '^unknown_outputs = 0$$' $(BUILD)/rtl/sequencer_tb.log
+
+# Sequencer and model testbench and reset test in Icarus
+logic:
+	tclsh scripts/logic.tcl $(BUILD)/logic
 
 # Run the configurations side by side, so that neither waits for the other's last bench
 signoff: build
