@@ -71,13 +71,15 @@ schematics:
 	tclsh xschem/tables/cmfb.tcl
 	tclsh xschem/s2i_delay.tcl
 
-# Datasheet plots from the pattern, distortion and wake benches at tt
+# Datasheet plots from the pattern, distortion, wake and model benches at tt
 plots: build
 	signoff sim signoff/iwavehold.toml pattern --corner tt --out $(BUILD)/signoff/plot_pattern
 	signoff sim signoff/iwavehold.toml thd --corner tt --out $(BUILD)/signoff/plot_thd
 	signoff sim signoff/iwavehold.toml wake --corner tt --out $(BUILD)/signoff/plot_wake
 	tclsh scripts/plot_datasheet.tcl $(BUILD)/signoff/plot_pattern/spec/pattern/tt/waves.txt $(BUILD)/signoff/plot_thd/spec/thd/tt/waves.txt \
 	    $(BUILD)/signoff/plot_wake/spec/wake/tt/waves.txt doc/plots
+	signoff sim signoff/iwavehold.toml model --corner tt --out $(BUILD)/signoff/plot_model
+	tclsh scripts/plot_model_spectrum.tcl $(BUILD)/signoff/plot_model/spec/model/tt/model_sine.txt doc/plots/model_spectrum.png
 	$${PYTHON_EXE:-python3} scripts/plot_layout.py $(BUILD)/layout/s2i_delay.gds doc/plots/s2i_delay_layout.png
 
 # Model bench alone at the typical corner
