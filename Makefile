@@ -10,13 +10,13 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all setup build netlists rtl layout schematics plots test tcltest signoff crossings clean
+.PHONY: all setup build netlists rtl flow layout schematics plots test tcltest signoff crossings clean
 
 # Main run: build everything, then the pattern bench at the typical corner
 all: setup build
 	signoff sim signoff/iwavehold.toml pattern --corner tt
 
-build: netlists rtl layout
+build: netlists rtl flow layout
 
 setup:
 	bash scripts/setup.sh
@@ -33,19 +33,27 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 	$(XSCHEM) -o $(BUILD)/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-# Sequencer for d_cosim, and its gate netlist for the power benches
-rtl: $(BUILD)/rtl/sequencer.vvp $(BUILD)/rtl/sequencer_gates.spice
+# Sequencer for d_cosim
+rtl: $(BUILD)/rtl/sequencer.vvp
 
 $(BUILD)/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	@mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -s sequencer_cosim -o $@ rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-$(BUILD)/rtl/sequencer_gates.v: rtl/sequencer.sv rtl/synth.tcl
-	@mkdir -p $(BUILD)/rtl
-	yosys -q -c rtl/synth.tcl
+# Sequencer through the stock OpenROAD flow, then its routed netlist with
+# each net's wire capacitance for the power and sleep benches
+SEQUENCER_PORTS := clk en ready r_p1 r_p1a r_p1b r_p2 r_p2a r_p2b r_dump r_hold
 
-$(BUILD)/rtl/sequencer_gates.spice: $(BUILD)/rtl/sequencer_gates.v scripts/gates_to_spice.tcl
-	tclsh scripts/gates_to_spice.tcl $< $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice $@ sequencer_gates vdd vss
+flow: $(BUILD)/flow/sequencer_routed.spice
+
+$(BUILD)/flow/sequencer.v $(BUILD)/flow/sequencer.spef &: rtl/sequencer.sv flow/run.sh flow/config.mk \
+		flow/constraint.sdc flow/final_checks.tcl flow/check_clock.tcl flow/count_cells.tcl
+	bash flow/run.sh $(BUILD)/flow
+
+$(BUILD)/flow/sequencer_routed.spice: $(BUILD)/flow/sequencer.v $(BUILD)/flow/sequencer.spef scripts/gates_to_spice.tcl
+	tclsh scripts/gates_to_spice.tcl $(BUILD)/flow/sequencer.v \
+	    $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice $@ sequencer_routed vdd vss \
+	    -spef $(BUILD)/flow/sequencer.spef -ports "$(SEQUENCER_PORTS)"
 
 # Draw the delay cell from the kit's device generators
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -77,11 +85,19 @@ plots: build
 # Tests: measurement scripts, then every sign-off configuration
 test: setup build tcltest signoff
 
-tcltest: $(BUILD)/rtl/sequencer.vvp
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+# The sequencer's bench runs on the RTL and on the routed netlist, whose
+# clock-gating cell stands in for the RTL's latch and AND
+tcltest: $(BUILD)/rtl/sequencer.vvp $(BUILD)/flow/sequencer.v
 	tclsh tests/all.tcl
 	iverilog -g2012 -o $(BUILD)/rtl/sequencer_tb.vvp rtl/sequencer.sv tests/sequencer_tb.sv
 	vvp -n $(BUILD)/rtl/sequencer_tb.vvp | tee $(BUILD)/rtl/sequencer_tb.log
 	grep -q '^failures = 0$$' $(BUILD)/rtl/sequencer_tb.log && grep -q '^unknown_outputs = 0$$' $(BUILD)/rtl/sequencer_tb.log
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o $(BUILD)/flow/sequencer_tb.vvp \
+	    $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v $(BUILD)/flow/sequencer.v tests/sequencer_tb.sv
+	vvp -n $(BUILD)/flow/sequencer_tb.vvp | tee $(BUILD)/flow/sequencer_tb.log
+	grep -q '^failures = 0$$' $(BUILD)/flow/sequencer_tb.log && grep -q '^unknown_outputs = 0$$' $(BUILD)/flow/sequencer_tb.log
 
 # Run the configurations side by side, so that neither waits for the other's last bench
 signoff: build

@@ -1,4 +1,4 @@
-* iwavehold macro with the sequencer's gate netlist
+* iwavehold macro with the routed sequencer
 
 * enable, low from the operating point so that every flop starts reset
 .param en_time=103.35n

@@ -1,7 +1,8 @@
 * iwavehold power bench
 *
-* The macro with the sequencer's gate netlist at transistor level, a
-* full-scale sine at the input and the phase bus driving the load copy.
+* The macro with the routed sequencer and its wire capacitance at
+* transistor level, a full-scale sine at the input and the phase bus
+* driving the load copy.
 * The load copy's rail current is taken out, since it belongs to the
 * next stage.
 
@@ -9,7 +10,7 @@
 .include macro_gates.spice
 .include ../spice/iwavehold.spice
 .include ../spice/iwavehold_analog.spice
-.include ../build/rtl/sequencer_gates.spice
+.include ../build/flow/sequencer_routed.spice
 
 * The sine is three cycles in 16 periods; the supply is averaged over one
 * whole cycle (533.3 ns) from 700 ns, after the rail and loops have settled.

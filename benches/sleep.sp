@@ -1,13 +1,13 @@
 * iwavehold power-down bench
 *
-* The macro with the sequencer's gate netlist, en low and the clock
-* running. The current is taken from a transient, because a failed
+* The macro with the routed sequencer and its wire capacitance, en low
+* and the clock running. The current is taken from a transient, because a failed
 * operating point would leave the flops at an arbitrary state.
 
 .include fixture.spice
 .include ../spice/iwavehold.spice
 .include ../spice/iwavehold_analog.spice
-.include ../build/rtl/sequencer_gates.spice
+.include ../build/flow/sequencer_routed.spice
 
 * enable held low
 ven en 0 0

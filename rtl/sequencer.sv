@@ -71,12 +71,23 @@ module sequencer (
     // high. It needs no reset because gclk stays low while en is low.
     assign wake_enable = !ready && cycle == COUNT_CYCLE;
 
+`ifdef SYNTHESIS
+    // Synthesis takes the kit's clock-gating cell, the same latch and AND,
+    // so that the gate is timed as one and sits behind gclk. At the clk pin
+    // it would draw current on every edge while en is low.
+    sky130_fd_sc_hd__dlclkp_1 wake_gate (
+        .CLK(gclk),
+        .GATE(wake_enable),
+        .GCLK(wake_clk)
+    );
+`else
     always_latch begin
         if (!gclk)
             wake_enable_latched = wake_enable;
     end
 
     assign wake_clk = gclk & wake_enable_latched;
+`endif
 
     // Count periods to ready
     always_ff @(posedge wake_clk or negedge en) begin
