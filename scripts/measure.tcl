@@ -7,7 +7,7 @@ foreach part {waves samples spectrum metrics alive} {
 }
 
 proc usage {} {
-    return "usage: tclsh scripts/measure.tcl pattern|transmission|thd|offset|wake|alive|asleep FILE ?-option value ...?"
+    return "usage: tclsh scripts/measure.tcl pattern|transmission|thd|offset|wake|alive|asleep|power_on FILE ?-option value ...?"
 }
 
 proc figure {name value} {
@@ -23,7 +23,8 @@ proc parse_options {arguments} {
     set options [dict create \
         phase p1b outp ioutp outn ioutn inp iinp inn iinn en en ready ready \
         fullscale 30e-6 j 15e-6 threshold {} warmup 0 before 0.2e-9 \
-        count 32 bin 3 plus {} minus {} tolerance 1e-9 rail 0.8 reference 0.3]
+        count 32 bin 3 plus {} minus {} tolerance 1e-9 rail 0.8 reference 0.3 \
+        phases {p1 p1a p1b p2 p2a p2b dump hold} settle 100e-9]
     if {[llength $arguments] % 2 != 0} {
         error "options come in pairs: $arguments"
     }
@@ -34,7 +35,7 @@ proc parse_options {arguments} {
         }
         dict set options $name $value
     }
-    foreach name {fullscale j warmup before count bin tolerance rail reference} {
+    foreach name {fullscale j warmup before count bin tolerance rail reference settle} {
         if {![string is double -strict [dict get $options $name]]} {
             error "option -$name needs a number, not '[dict get $options $name]'"
         }
@@ -201,19 +202,92 @@ proc measure_asleep {waves options} {
     progress [format "supply %.3f V, %d clock edges" $supply $edges]
 }
 
+# Supply ramp from zero with en low: no phase and not ready before en
+# The supply counts as in range at 95 % of its final level, and every
+# threshold is half that level.
+proc measure_power_on {waves options} {
+    set times [waves::column $waves time]
+    set vdd [waves::column $waves vdd]
+    set supply [alive::tail_mean $vdd 0.2]
+    if {$supply < 1.5} {
+        error [format "supply is missing: vdd ends at %.3f V, under 1.50 V" $supply]
+    }
+    if {[lindex $vdd 0] > 0.1 * $supply} {
+        error [format "vdd starts at %.3f V, so the record has no ramp from zero" [lindex $vdd 0]]
+    }
+    set in_range [lindex [samples::crossings $times $vdd [expr {0.95 * $supply}] rising] 0]
+    if {$in_range eq ""} {
+        error "vdd never comes within 5 % of its final level"
+    }
+    set threshold [expr {$supply / 2.0}]
+
+    # Clock running through the ramp
+    set clock [waves::column $waves clk]
+    set clock_edges [llength [samples::crossings $times $clock $threshold rising]]
+    if {$clock_edges < 10} {
+        error "clock is not running: $clock_edges rising edges"
+    }
+
+    # Enable held low for the settling time after the ramp
+    set en [waves::column $waves [dict get $options en]]
+    if {[lindex $en 0] >= $threshold} {
+        error "en is high at the start of the record"
+    }
+    set en_time [lindex [samples::crossings $times $en $threshold rising] 0]
+    if {$en_time eq ""} {
+        error "en never rises"
+    }
+    set settle [dict get $options settle]
+    if {$en_time < $in_range + $settle} {
+        error [format "en rises at %.2f ns, %.2f ns after vdd is in range at %.2f ns, under %.2f ns" \
+            [expr {$en_time * 1e9}] [expr {($en_time - $in_range) * 1e9}] \
+            [expr {$in_range * 1e9}] [expr {$settle * 1e9}]]
+    }
+
+    # First rise of each phase and of ready
+    set start ""
+    set first_phase ""
+    set rises [dict create]
+    foreach name [concat [dict get $options phases] [list [dict get $options ready]]] {
+        set values [waves::column $waves $name]
+        if {[lindex $values 0] >= $threshold} {
+            error "$name is high at the start of the record"
+        }
+        set rise [lindex [samples::crossings $times $values $threshold rising] 0]
+        if {$rise ne "" && $rise < $en_time} {
+            error [format "%s rises at %.2f ns, before en at %.2f ns" $name [expr {$rise * 1e9}] [expr {$en_time * 1e9}]]
+        }
+        dict set rises $name $rise
+        if {$name in [dict get $options phases] && $rise ne "" && ($start eq "" || $rise < $start)} {
+            set start $rise
+            set first_phase $name
+        }
+    }
+    if {$start eq ""} {
+        error [format "no phase rises after en at %.2f ns, so the sequence never starts" [expr {$en_time * 1e9}]]
+    }
+    set ready_rise [dict get $rises [dict get $options ready]]
+    if {$ready_rise ne "" && $ready_rise <= $start} {
+        error [format "ready rises at %.2f ns, before the sequence starts at %.2f ns" [expr {$ready_rise * 1e9}] [expr {$start * 1e9}]]
+    }
+    progress [format "supply %.3f V, in range at %.2f ns, %d clock edges" $supply [expr {$in_range * 1e9}] $clock_edges]
+    progress [format "en at %.2f ns, first phase %s at %.2f ns, every phase and ready low before" \
+        [expr {$en_time * 1e9}] $first_phase [expr {$start * 1e9}]]
+}
+
 proc main {arguments} {
     if {[llength $arguments] < 2} {
         error [usage]
     }
     set arguments [lassign $arguments kind path]
-    if {$kind ni {pattern transmission thd offset wake alive asleep}} {
+    if {$kind ni {pattern transmission thd offset wake alive asleep power_on}} {
         error "unknown kind $kind; [usage]"
     }
     set options [parse_options $arguments]
     progress "$kind from $path"
     set waves [waves::read $path]
     progress "[dict get $waves rows] rows of [join [dict get $waves names] { }]"
-    if {$kind ne "asleep"} {
+    if {$kind ni {asleep power_on}} {
         lassign [alive::check $waves [dict get $options rail] [dict get $options reference]] rail reference
         progress [format "rail %.3f V, bias reference %.3f V" $rail $reference]
     }
