@@ -20,13 +20,14 @@ fi
 
 # Check the tools that no Debian package provides here
 missing=0
-for tool in ngspice xschem magic netgen klayout iverilog vvp yosys signoff; do
+for tool in ngspice xschem magic netgen klayout iverilog vvp yosys openroad signoff; do
     if ! command -v "$tool" >/dev/null; then
         echo "setup: missing tool $tool"
         missing=1
     fi
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/sky130A" ] || { echo "setup: no sky130A under ${PDK_ROOT:-/opt/pdk}"; missing=1; }
+[ -f "${FLOW_HOME:-/nonexistent}/Makefile" ] || { echo "setup: FLOW_HOME does not name the OpenROAD-flow-scripts flow folder"; missing=1; }
 [ $missing -eq 0 ] || exit 1
 
 # Give xschem the folder it needs under HOME
