@@ -2,6 +2,7 @@
 
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
+export FLOW_HOME ?= /opt/orfs/flow
 export TMPDIR := /tmp
 
 BUILD := build

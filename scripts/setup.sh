@@ -27,7 +27,7 @@ for tool in ngspice xschem magic netgen klayout iverilog vvp yosys openroad sign
     fi
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/sky130A" ] || { echo "setup: no sky130A under ${PDK_ROOT:-/opt/pdk}"; missing=1; }
-[ -f "${FLOW_HOME:-/nonexistent}/Makefile" ] || { echo "setup: FLOW_HOME does not name the OpenROAD-flow-scripts flow folder"; missing=1; }
+[ -f "${FLOW_HOME:-/opt/orfs/flow}/Makefile" ] || { echo "setup: no OpenROAD-flow-scripts flow folder at ${FLOW_HOME:-/opt/orfs/flow}"; missing=1; }
 [ $missing -eq 0 ] || exit 1
 
 # Give xschem the folder it needs under HOME
