@@ -379,3 +379,57 @@ NMOS stored gates carry no capacitor of their own beside the composite's
 gate capacitance (about 70 fF), so a fF of coupling moves the stored
 current by about 1 %. A capacitor on each stored NMOS gate, as the PMOS
 gates have, would cut that sensitivity at the cost of settling time.
+
+Model staircase source impedance
+--------------------------------
+The model takes the delay cell's gain error from a DC staircase of the
+extracted cell alone, and the error depends on the impedance that drives
+the cell's input. At tt, with the macro at -0.298 % (model bench's own
+transmission run), a 300 kOhm source gave a model error of -0.057 % and an
+agreement of 0.241 points, over the 0.2 limit. The transconductor's DC
+output resistance (1.29 MOhm) gave -0.035 %, 150 and 300 fF alone gave
+-0.158 % and -0.126 %, and 50 kOhm with 30 fF gave -0.330 %. The local
+loops raise the transconductor's output conductance to 14 to 21 uS between
+100 and 300 MHz, where the cell settles. The staircase is now driven
+through the transconductor's output admittance at 200 MHz, which the gm
+deck of the same command measures at each corner (72.1 kOhm with 30.4 fF
+at tt). The agreement is then 0.002, 0.084 and 0.100 points at tt, ss_cold
+and ff_hot.
+
+Sampled noise above its budget
+------------------------------
+The .noise run of memory A at the end of p1b gives 46 nA rms for each
+memory step at tt, about 65 nA a side at the output, against the 24 nA a
+side of the noise budget. The model's SNDR estimate is therefore 47.3 to
+48.9 dB over the corners, against the 56 dB stretch goal. The row is a
+stretch row and stays printed as missed.
+
+Clock tree of the routed sequencer
+----------------------------------
+With the flow's default tree settings, the tree builder took the kit's
+clock-gating cell of the ready counter for a macro sink, moved the flops
+onto a net of their own, and added two delay buffers, a dummy load and 11
+clkbuf_8. The power bench at tt read 0.867 mW and took 16 min 27 s of CPU.
+CTS_ARGS with -no_insertion_delay -dont_use_dummy_load and clkbuf_2 and
+clkbuf_4 only gives 6 clkbuf_4, 0.779 mW, 1.53 ns of setup slack and
+0.157 ns of hold slack.
+
+Power-on ramp in the sleep record
+---------------------------------
+With the supply ramp at the start of the sleep record, the charge that the
+ramp leaves decayed over hundreds of ns and the sleep current read
+0.167 uA at tt (ramp over 200 ns, average from 300 to 600 ns), 0.065 uA
+with a 100 ns ramp and a later window, and 0.140 uA at ff_hot, against
+0.006 uA from the operating point. The power-on case is now a short run of
+its own, and the sleep current comes from a second run that starts at the
+operating point. After `alter` of the supply's PWL, ngspice took the
+operating point from the source's DC value at full supply, so the first
+ramp deck started at 1.8 V and fell to zero. The deck now sets the DC
+value to zero as well.
+
+Report parsers
+--------------
+Two slips in the flow's report scripts were found by their tests. Tcl's
+`string is double` accepts INF and NaN, so the slack parser now matches
+digits. A regular expression in the SPEF reader took port directions for
+net names, and the name map is now cut out with string operations.
