@@ -8,7 +8,9 @@ simulation. Twelve faults were found and the plan was changed for each. No
 requirement was eased. A second reading of the plan found two more cases
 (13 and 14). A review of the whole circuit on transistors, run at corners
 that sign-off does not run, and of the plan for the drawn cell found cases
-15 to 22, and the work on them found cases 23 and 24.
+15 to 22, and the work on them found cases 23 and 24. The crossing runs
+found case 25, and a review of the plan for the model, the logic bench and
+the flow found cases 26 to 28.
 
 .. list-table::
    :header-rows: 1
@@ -231,6 +233,38 @@ that sign-off does not run, and of the plan for the drawn cell found cases
        12.7 to 18.0 uA at every sign-off and crossing corner.
      - startup bench at the sign-off corners and the crossing runs;
        transmission at the fs crossing
+   * - 26
+     - The model is compared with the transistors on the transmission
+       error alone, which cannot see a wrong Gm or a wrong sign of the
+       offset, since both cancel in the ratio of output to input current.
+     - medium
+     - The model's own tests give known answers for Gm, the sign of the
+       offset and the third-order term through Icarus, and the planted
+       coupling fault moves the model's own transmission error out of its
+       limit.
+     - tests/model.test; the faults own_node_coupling and
+       own_node_coupling_model
+   * - 27
+     - The power and sleep benches include the sequencer's routed netlist,
+       which no bench makes. In a fresh clone the benches would find no
+       file, or a stale one.
+     - high
+     - The OpenROAD flow is a target of `make build`, which runs before
+       `signoff run`, and it writes the routed netlist with each net's wire
+       capacitance as the SPICE that both benches include.
+     - `.ci/run` in a clean clone; the flow bench reads the same run's
+       reports
+   * - 28
+     - The kit's integrated clock-gating cell draws about 0.033 pJ at its
+       CLK pin on every clock edge whatever its enable, 2.7 uA at 160 MHz
+       and ff_hot with en low, over the 2 uA power-down limit.
+     - high
+     - The clock gate at the clk pin stays a plain AND gate, timed as a
+       clock gate, with no cell between the pin and the gate. The
+       clock-gating cell serves only behind the AND, for the ready
+       counter.
+     - flow/check_clock.tcl in the flow (exactly one and2 on clk); sleep
+       bench on the routed netlist at every corner
 
 Distortion split at ss_cold
 ---------------------------
