@@ -235,9 +235,11 @@ schematic in LVS.
 Curves
 ------
 
-Both plots come from the schematic at tt, drawn by `make plots`
-(scripts/plot_datasheet.tcl) from the pattern and thd benches run with
-`signoff sim` on 23 December 2026.
+The plots are drawn by `make plots` (scripts/plot_datasheet.tcl and
+scripts/plot_model_spectrum.tcl). The pattern, thd and wake plots come
+from `signoff sim` runs at tt on 24 December 2026 with the extracted
+s2i_delay and every other block as a schematic. The model's spectrum comes
+from the model bench at tt.
 
 .. figure:: plots/pattern.png
 
@@ -246,8 +248,20 @@ Both plots come from the schematic at tt, drawn by `make plots`
 
 .. figure:: plots/spectrum.png
 
-   Output spectrum of the 32-sample record of a 2J sine (thd bench), -54.1
+   Output spectrum of the 32-sample record of a 2J sine (thd bench), -54.4
    dB of THD over harmonics 2 to 9.
+
+.. figure:: plots/wake.png
+
+   Wake bench: vddc and vq after en rises at 103 ns, and the output
+   samples that the next stage takes with +J at the input. The dashed line
+   is the rise of ready.
+
+.. figure:: plots/model_spectrum.png
+
+   The model's output over 4096 samples of a coherent 2J sine (bin 127),
+   with the sampled noise of the .noise run drawn from a fixed seed. This
+   is an estimate from the model, not a transistor run.
 
 Design notes
 ------------
