@@ -83,13 +83,17 @@ outside CI are recorded in doc/crossings.rst.
 ## Commands
 
 You need the SKY130 PDK under `PDK_ROOT`, ngspice 45, xschem, Magic,
-Netgen, KLayout, Icarus Verilog, Yosys, tclsh with tcltest, and the
-project's sign-off tool `signoff` on the PATH.
+Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts
+under `FLOW_HOME`, tclsh with tcltest, and the project's sign-off tool
+`signoff` on the PATH. `make plots` also needs gnuplot (Debian package
+gnuplot-nox).
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlists, the sequencer and the layout, then runs the pattern bench at tt |
+| `make` | builds the netlists, the sequencer (Icarus and the OpenROAD flow) and the layout, then runs the pattern bench at tt |
 | `make test` | runs the Tcl measurement tests, the sequencer's Icarus bench and `signoff run` on every configuration in signoff/, side by side |
+| `make model` | runs the model bench alone at tt |
+| `make logic` | runs the sequencer's logic bench and reset test in Icarus |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI |
 | `make plots` | redraws the datasheet plots and the layout picture |
 
@@ -105,6 +109,10 @@ just after a falling edge of clk. ready rises 320 clock cycles later, on
 the edge at which the next stage takes its first valid sample. vddc, vq and
 the buffered phase bus are ports, because the next stage must share the
 rail and the phases.
+
+The sequencer goes through the kit's stock OpenROAD flow in `make build`
+(flow/run.sh), and the power and sleep benches simulate its routed netlist
+with each net's wire capacitance.
 
 See doc/datasheet.rst for the ports and the figures, doc/design_review.rst
 for the faults found in the plan, doc/failures.rst for the design failures
