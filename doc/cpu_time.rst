@@ -58,10 +58,19 @@ the sleep record to 0.6 us, which their rows need, and `make test` runs
 the two configurations side by side.
 
 The whole CI run (`bash .ci/run` in a clean clone with an empty HOME and
-a copy of the shared folder beside it, 8 cores, 24 December 2026, with the
-bias of high-Vt and standard-Vt twins) took 1178 s. The macro
-configuration's spec check took 1174 s of it and the delay cell's 240 s,
-side by side. Earlier clean-clone runs with the previous bias core took
-1370 s and 1509 s.
-That leaves about 10 minutes of the 30 planned for the model bench and
-the flow.
+a copy of the shared folder beside it, 8 cores, 24 December 2026), with
+the model bench, the logic bench, the OpenROAD flow and four planted
+faults, took 2113 s and exited 0. The macro configuration's spec check took
+1365 s and its fault check 668 s after it, and the flow took about 1.5
+minutes of the build. This is over the 30 minutes planned. The fault check
+reruns the transmission bench at three corners for the coupling fault and
+runs the model bench twice (clean and patched copy) for its model check,
+so that check is where time must be found. The run before the model and
+flow landed took 1178 s.
+
+New benches at one corner: model (five block runs, the model in Icarus
+and the macro's own transmission run) 4 min 24 s to 5 min 3 s of CPU;
+power on the routed sequencer 12 min 38 s at tt (10 min 17 s on the
+unrouted gate netlist); sleep with its power-on run about 5 min 30 s; the
+logic and flow benches under 2 s each; the flow about 1 to 1.5 minutes of
+wall time.

@@ -115,7 +115,8 @@ Figures
 
 The figures come from one `signoff run signoff/iwavehold.toml` and one
 `signoff run signoff/s2i_delay.toml`, run by `.ci/run` in a clean clone on
-24 December 2026, over tt, ss_cold and ff_hot. s2i_delay and the load copy
+24 December 2026 (the run that added the model, the logic bench and the
+flow), over tt, ss_cold and ff_hot. s2i_delay and the load copy
 are its extracted layout (capacitance only). Every other block is a
 schematic with wire-load estimates between blocks. signoff's own table
 calls the macro rows "on the schematic" because only s2i_delay is drawn.
@@ -155,9 +156,9 @@ calls the macro rows "on the schematic" because only s2i_delay is drawn.
      - 0.02
    * - Power-down supply current (uA)
      - at most 2
-     - 0.008
-     - 0.015
-     - 0.060
+     - 0.004
+     - 0.005
+     - 0.071
    * - Regulator phase margin (deg)
      - at least 45
      - 58.7
@@ -199,8 +200,8 @@ calls the macro rows "on the schematic" because only s2i_delay is drawn.
      - 0.017
      - 0.030
 
-The macro draws 0.745 mW at tt with a full-scale sine, sequencer and phase
-bus included and the next stage's rail current taken out. The output
+The macro draws 0.779 mW at tt with a full-scale sine, the routed
+sequencer with its wire capacitance and the phase bus included and the next stage's rail current taken out. The output
 offset is 6.5 % of J three sigma of 20 mismatch samples at tt (samples
 from -6.1 % to 6.5 % of J), against 5 %. J, the composite current set by
 the bias, is 13.5 uA at ss_cold, 15.0 uA at tt and 16.7 uA at ff_hot
@@ -210,8 +211,78 @@ crossing corners recorded in doc/crossings.rst.
 Two rows are not met. The offset and the saturation margin at ff_hot,
 1.62 V are set by the transconductor. The transmission error at ss_cold
 misses its 0.3 % stretch goal. Each is listed in signoff/pending with its
-recorded attempts in the design failure notes. The model, the logic bench
-and the flow rows are not built yet.
+recorded attempts in the design failure notes.
+
+The model agrees with the transistors within 0.002, 0.084 and 0.100
+percentage points of transmission error at tt, ss_cold and ff_hot (row at
+most 0.2; model bench, whose own macro transmission run uses the extracted
+cell). The sequencer's logic bench around the model gives 0 failures and
+its reset test 0 unknown outputs (Icarus). Through the stock OpenROAD flow
+the sequencer has 0 routing, DRC and antenna violations, 1.53 ns of worst
+setup slack (slow corner) and 0.157 ns of worst hold slack (fast corner),
+with a 5 % derate. The model's SNDR estimate over 4096 samples is 48.9,
+47.3 and 48.9 dB at tt, ss_cold and ff_hot, against the 56 dB stretch goal,
+because the sampled noise from .noise is 38 to 52 nA rms for each memory
+step, above its budget.
+
+Model
+-----
+
+rtl/iwavehold_model.sv is a real-number model of the macro. Its parameters
+are fitted at each corner by the model bench from runs of the blocks alone
+(the transconductor's DC sweep, a DC staircase of the extracted s2i_delay,
+the bias and rail from en, and a .noise run of a held composite), and
+never from the macro's own run. The table gives the fitted values from
+the same clean-clone sign-off run. The noise figure is an estimate from
+.noise, since ngspice has no periodic noise analysis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Transconductance gm_s (uS)
+     - 76.0
+     - 68.4
+     - 85.1
+   * - Transconductor third-order term gm_a3_per_a2 (1/A^2)
+     - -1.29e6
+     - 1.11e6
+     - -2.05e6
+   * - Memory step gain error memory_gain_error
+     - -0.00162
+     - -0.00424
+     - 0.00187
+   * - Memory step offset memory_offset_a (nA)
+     - -42.6
+     - -24.0
+     - -40.4
+   * - Memory step second-order term memory_a2_per_a (1/A)
+     - 61.3
+     - 98.8
+     - 31.0
+   * - Memory step third-order term memory_a3_per_a2 (1/A^2)
+     - 5.08e5
+     - 3.65e6
+     - 4.28e5
+   * - Sampled noise a memory step noise_a_rms (nA rms)
+     - 46.4
+     - 37.6
+     - 52.4
+   * - Wake time constant wake_tau_s (ns)
+     - 118
+     - 410
+     - 139
+   * - Model transmission error (%)
+     - -0.300
+     - -0.711
+     - 0.399
+   * - Macro transmission error, same command (%)
+     - -0.298
+     - -0.795
+     - 0.299
 
 Layout
 ------

@@ -41,7 +41,9 @@ other blocks are schematics with wire-load estimates between blocks.
 
 The figures below come from one `signoff run signoff/iwavehold.toml` and
 one `signoff run signoff/s2i_delay.toml`, run by `.ci/run` in a clean
-clone on 24 December 2026, over tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot
+clone on 24 December 2026 (2113 s on 8 cores, exit 0, iwavehold SIGNOFF
+OPEN with 20 of 22 spec items and all four planted faults caught,
+s2i_delay SIGNOFF PASS), over tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot
 (ff, 1.98 V, 105 C). Worst is the worst value over the corners the row
 runs at. The offset row is three sigma of 20 mismatch samples at tt, and
 the headroom row runs at 1.62 and 1.98 V at every corner. The limits are
@@ -60,8 +62,8 @@ the specification's. Note that signoff's own table marks the macro rows
 | Output offset, three sigma of mismatch, no trim | -5 to 5 % of J | 6.53 % of J | tt | missed (open) |
 | Time from enable to ready | at most 2 us | 1.9967 us | ff_hot | met |
 | Output error against its final DC value when ready rises | -1 to 1 % | 0.580 % | ss_cold | met |
-| Supply power at 1.8 V and 27 C, sequencer included | at most 1 mW | 0.745 mW | tt | met |
-| Power-down supply current | at most 2 uA | 0.060 uA | ff_hot | met |
+| Supply power at 1.8 V and 27 C, sequencer included | at most 1 mW | 0.779 mW | tt | met |
+| Power-down supply current | at most 2 uA | 0.071 uA | ff_hot | met |
 | Least saturation margin, composites, pass device and transconductor | at least 50 mV | -80.3 mV | ff_hot, 1.62 V | missed (open) |
 | Composite rail regulator, phase margin | at least 45 deg | 57.2 deg | ff_hot | met |
 | Composite rail regulator, gain margin | at least 10 dB | 21.4 dB | ff_hot | met |
@@ -69,8 +71,13 @@ the specification's. Note that signoff's own table marks the macro rows
 | Common-mode current loop, gain margin | at least 10 dB | 36.7 dB | ff_hot | met |
 | Bias current 1 us after the supply ramp, against its enabled value | -1 to 1 % | 0.030 % | ff_hot, 1 us ramp | met |
 | Transmission error of the delay cell alone (s2i_delay configuration) | -1 to 1 % | 0.648 % | ff_hot | met |
-| Model against transistors, and model SNDR (stretch) | | not measured | | not built yet |
-| Sequencer logic bench, reset test, flow violations and slack | | not measured | | not built yet |
+| Model against transistors, transmission error (model bench) | at most 0.2 points | 0.100 points | ff_hot | met |
+| Model SNDR over 4096 samples, noise from .noise (estimate) | at least 56 dB | 47.3 dB | ss_cold | missed (stretch) |
+| Sequencer logic bench around the model, failures (Icarus) | 0 | 0 | | met |
+| Sequencer reset test, unknown outputs (Icarus) | 0 | 0 | | met |
+| Sequencer through the stock OpenROAD flow, violations | 0 | 0 | slow and fast | met |
+| Sequencer worst setup slack, 5 % derate | at least 0 ns | 1.53 ns | slow | met |
+| Sequencer worst hold slack, 5 % derate | at least 0 ns | 0.157 ns | fast | met |
 
 The s2i_delay configuration passes DRC in the kit's KLayout deck and in
 Magic, LVS, and its planted layout fault (a stored-gate capacitor's bottom
