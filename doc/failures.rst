@@ -136,6 +136,16 @@ sign-off and crossing corner (startup bench, `signoff sim` on both
 configurations). The same run at fs gives a transmission error of
 -0.29 %.
 
+The same change moved J down at the fast, hot crossings (13.6 uA at
+x_ff_hot_low_supply, 12.7 uA at x_ff_hot_rc_high), and the macro's
+transmission error there rose from 0.93 % and 0.78 % to 1.07 % and 1.29 %,
+against plus or minus 1 % (transmission bench, crossing run, extracted
+cell). The cell alone stays at 0.60 % and 0.79 %, so the rest comes from the
+transconductor, whose output device MIA is at the edge of saturation there.
+Centring J at 16 uA raises J at x_ff_hot_rc_high only to 13.5 uA (DC run
+of the bias alone) and was not taken, because it moves every tt figure.
+The case stays open in signoff/pending with the headroom fault.
+
 Bias headroom at 1.62 V
 -----------------------
 A pfet_01v8 diode of W = 2 um, L = 4 um in the beta multiplier needed
