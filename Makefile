@@ -34,6 +34,9 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 	$(XSCHEM) -o $(BUILD)/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
+# The phase buffer's multiplied inverters are a symbol of their own
+$(BUILD)/xschem/phase_buffer.spice: xschem/inv_fingers.sym
+
 # Sequencer for d_cosim, and the model's testbench
 rtl: $(BUILD)/rtl/sequencer.vvp $(BUILD)/rtl/model_tb.vvp
 

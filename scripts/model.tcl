@@ -59,10 +59,14 @@ proc expand {path {depth 0}} {
     return [join $lines \n]
 }
 
-# Write a block deck with the corner's header and netlist, and run it
+# Write a block deck with the corner's header and netlist, and start ngspice
+# on it in the background; finish waits for it. The block decks do not
+# read each other's results, so they run side by side, one thread each.
 # The title line and .end of the deck are replaced. ngspice lowers the case
 # of d_cosim's sim_args, so the sequencer is linked into the run folder.
-proc simulate {name deck outputs {parameters {}}} {
+set running {}
+
+proc launch {name deck outputs {parameters {}}} {
     set folder [setting SIGNOFF_DIR]
     set body [expand [file join $::root $deck]]
     set body [regsub {^[^\n]*\n} $body ""]
@@ -80,14 +84,27 @@ proc simulate {name deck outputs {parameters {}}} {
         file delete -force [file join $folder $output]
     }
 
-    progress "running $name ($deck)"
-    set start [clock milliseconds]
-    set log [file join $folder $name.log]
+    progress "starting $name ($deck)"
     set here [pwd]
     cd $folder
-    set failed [catch {exec -ignorestderr ngspice -b $name.sp >& $log} message options]
+    set failed [catch {open |[list ngspice -b $name.sp >& $name.log] w} channel]
     cd $here
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    if {$failed} {
+        error "ngspice did not start on $name: $channel"
+    }
+    lappend ::running $channel
+    return [dict create name $name channel $channel outputs $outputs start [clock milliseconds]]
+}
+
+# Wait for a run that launch started and check its log and outputs
+proc finish {run} {
+    set folder [setting SIGNOFF_DIR]
+    set name [dict get $run name]
+    set channel [dict get $run channel]
+    set failed [catch {close $channel} message]
+    set ::running [lsearch -all -inline -not -exact $::running $channel]
+    set seconds [expr {([clock milliseconds] - [dict get $run start]) / 1000.0}]
+    set log [file join $folder $name.log]
     set text [read_text $log]
     if {$failed} {
         error "ngspice failed on $name after $seconds s ([lindex [split $message \n] 0]); see $log"
@@ -97,13 +114,29 @@ proc simulate {name deck outputs {parameters {}}} {
             error "ngspice on $name: $found; see $log"
         }
     }
-    foreach output $outputs {
+    foreach output [dict get $run outputs] {
         if {![file exists [file join $folder $output]]} {
             error "$name wrote no $output; see $log"
         }
     }
     progress [format "%s took %.1f s" $name $seconds]
     return $text
+}
+
+# Run a block deck and wait for it
+proc simulate {name deck outputs {parameters {}}} {
+    return [finish [launch $name $deck $outputs $parameters]]
+}
+
+# Stop the runs still going when the bench fails
+proc stop_running {} {
+    foreach channel $::running {
+        foreach id [pid $channel] {
+            catch {exec kill $id}
+        }
+        catch {close $channel}
+    }
+    set ::running {}
 }
 
 # Read a wrdata table into columns by name
@@ -241,16 +274,21 @@ proc main {} {
     file delete -force [file join $folder sequencer.vvp]
     file link -symbolic [file join $folder sequencer.vvp] $sequencer
 
-    # Block runs
+    # Block runs, and the whole macro on transistors beside them; the
+    # noise and staircase decks take the transconductor's source from gm
+    set macro [launch macro_transmission benches/transmission.sp waves.txt]
+    set wake [launch wake benches/model/wake.sp wake_settle.txt]
     set gm_log [simulate gm benches/model/gm.sp gm_sweep.txt]
     set source [dict create rsource [echoed $gm_log source_resistance_ohm] csource [echoed $gm_log source_capacitance_f]]
     if {[dict get $source rsource] <= 0 || [dict get $source csource] <= 0} {
         error "the transconductor's output admittance at 200 MHz is not a resistor and capacitor: $source"
     }
     progress [format "source: %.4g Ohm and %.4g F between iinp and iinn" [dict get $source rsource] [dict get $source csource]]
-    simulate wake benches/model/wake.sp wake_settle.txt
-    set noise_log [simulate noise benches/model/noise.sp {} $source]
-    simulate staircase benches/model/staircase.sp staircase.txt $source
+    set noise [launch noise benches/model/noise.sp {} $source]
+    set staircase [launch staircase benches/model/staircase.sp staircase.txt $source]
+    finish $wake
+    set noise_log [finish $noise]
+    finish $staircase
 
     # Fit the parameters
     set parameters [fit_transconductor $folder]
@@ -267,7 +305,7 @@ proc main {} {
     }
 
     # Whole macro on transistors
-    simulate macro_transmission benches/transmission.sp waves.txt
+    finish $macro
     set measured [exec [info nameofexecutable] [file join $::script_folder measure.tcl] \
         transmission [file join $folder waves.txt] -warmup 3 2>@1]
     set macro_pct [fit::figure $measured error_pct]
@@ -322,6 +360,7 @@ proc main {} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {main} message]} {
+        stop_running
         puts stderr "model: $message"
         exit 1
     }
