@@ -35,7 +35,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
 # The phase buffer's multiplied inverters are a symbol of their own
-$(BUILD)/xschem/phase_buffer.spice: xschem/inv_fingers.sym
+$(BUILD)/xschem/phase_buffer.spice: xschem/phase_inv.sym
 
 # Sequencer for d_cosim, and the model's testbench
 rtl: $(BUILD)/rtl/sequencer.vvp $(BUILD)/rtl/model_tb.vvp

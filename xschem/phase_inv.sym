@@ -1,9 +1,9 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=primitive
-format="@name @@A @VGND @VNB @VPB @VPWR @@Y sky130_fd_sc_hd__inv_1 m=@m"
-template="name=x1 m=1 VGND=VGND VNB=VNB VPB=VPB VPWR=VPWR"
-extra="VGND VNB VPB VPWR"
+format="@name @@A @@Y @VPWR @VGND phase_inv n=@n"
+template="name=x1 n=1 VPWR=VPWR VGND=VGND"
+extra="VPWR VGND"
 }
 V {}
 S {}
@@ -19,4 +19,4 @@ A 4 25 0 5 180 360 {}
 T {A} -35 -14 0 0 0.2 0.2 {}
 T {Y} 35 -14 0 1 0.2 0.2 {}
 T {@name} 2.5 15 0 0 0.2 0.2 {}
-T {inv_1 x@m} -7.5 -25 0 0 0.2 0.2 {}
+T {phase_inv n=@n} -7.5 -25 0 0 0.2 0.2 {}
