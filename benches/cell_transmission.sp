@@ -10,6 +10,7 @@
 .include ../build/xschem/bias.spice
 .include ../build/xschem/rail_regulator.spice
 .include ../build/xschem/phase_buffer.spice
+.include ../spice/phase_inv.spice
 
 * cell with its rail, reference and phases
 .include cell_harness.spice
