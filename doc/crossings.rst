@@ -43,8 +43,10 @@ of the corner only sets the other benches.
 Results
 -------
 
-Every figure below comes from `signoff sim` on crossings/iwavehold.toml
-on 24 December 2026, with every block as a schematic except s2i_delay and
+Every figure below comes from `make crossings` (`signoff sim` on
+crossings/iwavehold.toml and crossings/s2i_delay.toml) on 24 December
+2026, after the CPU-time changes of doc/cpu_time.rst (KLU solver,
+phase_inv in the phase buffer), with every block as a schematic except s2i_delay and
 its load copy, which are the extracted layout, and with the bias core of
 a high-Vt diode against a standard-Vt twin. The runs were
 `signoff sim crossings/iwavehold.toml startup`,
@@ -170,27 +172,29 @@ Transmission
      - Macro (transmission)
      - Delay cell alone (cell_transmission)
    * - x_ss_cold_rc_low
-     - -0.74 %
-     - -0.30 %
+     - -0.72 %
+     - -0.34 %
    * - x_ff_hot_low_supply
-     - 1.07 %
-     - 0.60 %
+     - 1.04 %
+     - 0.49 %
    * - x_ff_hot_rc_high
-     - 1.29 %
-     - 0.79 %
+     - 1.30 %
+     - 0.81 %
    * - x_sf
-     - -0.12 %
-     - 0.24 %
+     - 0.05 %
+     - 0.34 %
    * - x_fs
-     - -0.29 %
-     - -0.33 %
+     - -0.34 %
+     - -0.40 %
 
 The cell alone meets its row (plus or minus 1 %) at every crossing. The
 macro misses at the two fast, hot crossings, where J is lowest (12.7 to
 13.6 uA) and the transconductor's output devices are at the edge of
 saturation, so its output current follows the cell's input node while
 the sample settles. With the earlier bias core the same crossings gave
-0.93 % and 0.78 %, and x_fs gave -1.04 %. The case stays open in
+0.93 % and 0.78 %, and x_fs gave -1.04 %. Before the CPU-time changes the
+current core gave 1.07 % and 1.29 % there, with the cell alone at 0.60 %
+and 0.79 %; the loop, headroom and start-up figures did not move. The case stays open in
 signoff/pending as crossing_hot_transmission. The phase buffer,
 sequencer, rail and bias work at every crossing, since each bench ran its
 whole record with the rail and reference up.
@@ -198,12 +202,12 @@ whole record with the rail and reference up.
 Offset at the extreme corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The offset row runs its 20 mismatch samples at tt only in sign-off. With
-the earlier bias core, the same 20 seeds were run at ss_cold and ff_hot with
-`signoff sim crossings/iwavehold.toml offset --corner ss_cold,ff_hot`
-(extracted cell). The sigma of the offset is 2.98 % of J at ss_cold and
-3.5 % of J at ff_hot, and three sigma about the mean reaches -11.2 % of J
-at ff_hot, against 5 %. The transconductor's sources carry more current
-at ff_hot, so the same threshold mismatch gives more offset. This stays
-open with the offset row. The seeds were not rerun at these corners after
-the bias change.
+The offset row runs its 20 mismatch samples at tt only in sign-off. The
+same 20 seeds were run at ss_cold and ff_hot with `signoff sim
+crossings/iwavehold.toml offset --corner ss_cold,ff_hot` (extracted cell,
+part of `make crossings`). Three sigma about the mean spans -5.85 % to
+5.73 % of J at ss_cold and -6.44 % to 7.34 % of J at ff_hot (sigma 1.93 %
+and 2.30 % of J), against 5 %; at tt the sign-off run gives -6.21 % to
+6.59 %. With the earlier bias core, sigma was 2.98 % of J at ss_cold and
+3.5 % at ff_hot, and three sigma reached -11.2 % of J at ff_hot. This
+stays open with the offset row.

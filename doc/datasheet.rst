@@ -115,8 +115,8 @@ Figures
 
 The figures come from one `signoff run signoff/iwavehold.toml` and one
 `signoff run signoff/s2i_delay.toml`, run by `.ci/run` in a clean clone on
-24 December 2026 (the run that added the model, the logic bench and the
-flow), over tt, ss_cold and ff_hot. s2i_delay and the load copy
+24 December 2026 (726 s, exit 0, after the CPU-time changes of
+doc/cpu_time.rst), over tt, ss_cold and ff_hot. s2i_delay and the load copy
 are its extracted layout (capacitance only). Every other block is a
 schematic with wire-load estimates between blocks. signoff's own table
 calls the macro rows "on the schematic" because only s2i_delay is drawn.
@@ -131,29 +131,29 @@ calls the macro rows "on the schematic" because only s2i_delay is drawn.
      - ff_hot
    * - Pattern delayed by one period, worst sample error (% of full scale)
      - at most 1.0 at tt, 1.5 at every corner
-     - 0.99
-     - 1.15
-     - 1.47
+     - 0.95
+     - 1.13
+     - 1.45
    * - Transmission error (%)
      - -1 to 1 (stretch -0.3 to 0.3)
-     - -0.30
-     - -0.80
-     - 0.30
+     - -0.37
+     - -0.84
+     - 0.24
    * - THD of the delay path, 2J sine (dB)
      - at most -50 at tt, -44 at every corner
-     - -54.4
-     - -50.6
-     - -56.8
+     - -54.2
+     - -50.4
+     - -57.1
    * - Time from enable to ready (us)
      - at most 2
-     - 1.9967
-     - 1.9967
-     - 1.9967
+     - 1.99671
+     - 1.99673
+     - 1.99672
    * - Output error when ready rises (%)
      - -1 to 1
-     - 0.03
-     - 0.58
-     - 0.02
+     - -0.01
+     - 0.53
+     - -0.06
    * - Power-down supply current (uA)
      - at most 2
      - 0.004
@@ -181,14 +181,14 @@ calls the macro rows "on the schematic" because only s2i_delay is drawn.
      - 36.7
    * - Delay cell alone, transmission error (%)
      - -1 to 1
-     - -0.01
-     - -0.40
-     - 0.65
+     - -0.03
+     - -0.48
+     - 0.64
    * - Least saturation margin at 1.62 V (mV)
      - at least 50
      - 119.1
      - 98.4
-     - -80.3
+     - -80.2
    * - Least saturation margin at 1.98 V (mV)
      - at least 50
      - 187.7
@@ -202,26 +202,33 @@ calls the macro rows "on the schematic" because only s2i_delay is drawn.
 
 The macro draws 0.779 mW at tt with a full-scale sine, the routed
 sequencer with its wire capacitance and the phase bus included and the next stage's rail current taken out. The output
-offset is 6.5 % of J three sigma of 20 mismatch samples at tt (samples
-from -6.1 % to 6.5 % of J), against 5 %. J, the composite current set by
+offset is 6.6 % of J three sigma of 20 mismatch samples at tt (three
+sigma about the mean from -6.2 % to 6.6 % of J), against 5 %. J, the composite current set by
 the bias, is 13.5 uA at ss_cold, 15.0 uA at tt and 16.7 uA at ff_hot
 (startup bench, `signoff sim`), and stays within 12.7 to 18.0 uA at the
 crossing corners recorded in doc/crossings.rst.
 
 Two rows are not met. The offset and the saturation margin at ff_hot,
-1.62 V are set by the transconductor. The transmission error at ss_cold
-misses its 0.3 % stretch goal. Each is listed in signoff/pending with its
-recorded attempts in the design failure notes.
+1.62 V are set by the transconductor; each is listed in signoff/pending
+with its recorded attempts in the design failure notes. The transmission
+error at tt and ss_cold misses its 0.3 % stretch goal, which gates
+nothing.
 
-The model agrees with the transistors within 0.002, 0.084 and 0.100
+The pattern row at ff_hot, 1.45 against 1.5, stands closer to its limit
+than the scatter of the simulation itself: the same deck gave 1.45 to
+1.58 with ngspice's two solvers, the phase buffer's two netlists and largest steps of 0.1 and 1 ns, and
+0.91 to 1.02 at tt (time-step study in doc/cpu_time.rst). The rows are
+judged at the 0.1 ns step with the KLU solver.
+
+The model agrees with the transistors within 0.040, 0.122 and 0.133
 percentage points of transmission error at tt, ss_cold and ff_hot (row at
 most 0.2; model bench, whose own macro transmission run uses the extracted
 cell). The sequencer's logic bench around the model gives 0 failures and
 its reset test 0 unknown outputs (Icarus). Through the stock OpenROAD flow
 the sequencer has 0 routing, DRC and antenna violations, 1.53 ns of worst
 setup slack (slow corner) and 0.157 ns of worst hold slack (fast corner),
-with a 5 % derate. The model's SNDR estimate over 4096 samples is 48.9,
-47.3 and 48.9 dB at tt, ss_cold and ff_hot, against the 56 dB stretch goal,
+with a 5 % derate. The model's SNDR estimate over 4096 samples is 49.2,
+47.6 and 48.9 dB at tt, ss_cold and ff_hot, against the 56 dB stretch goal,
 because the sampled noise from .noise is 38 to 52 nA rms for each memory
 step, above its budget.
 
@@ -252,21 +259,21 @@ the same clean-clone sign-off run. The noise figure is an estimate from
      - 1.11e6
      - -2.05e6
    * - Memory step gain error memory_gain_error
-     - -0.00162
-     - -0.00424
-     - 0.00187
+     - -0.00185
+     - -0.00421
+     - 0.00162
    * - Memory step offset memory_offset_a (nA)
-     - -42.6
-     - -24.0
-     - -40.4
+     - -38.3
+     - -24.9
+     - -43.5
    * - Memory step second-order term memory_a2_per_a (1/A)
-     - 61.3
-     - 98.8
-     - 31.0
+     - 54.6
+     - 94.1
+     - 33.1
    * - Memory step third-order term memory_a3_per_a2 (1/A^2)
-     - 5.08e5
-     - 3.65e6
-     - 4.28e5
+     - 7.97e5
+     - 3.41e6
+     - 8.11e5
    * - Sampled noise a memory step noise_a_rms (nA rms)
      - 46.4
      - 37.6
@@ -276,20 +283,20 @@ the same clean-clone sign-off run. The noise figure is an estimate from
      - 410
      - 139
    * - Model transmission error (%)
-     - -0.300
-     - -0.711
-     - 0.399
+     - -0.334
+     - -0.714
+     - 0.370
    * - Macro transmission error, same command (%)
-     - -0.298
-     - -0.795
-     - 0.299
+     - -0.374
+     - -0.836
+     - 0.237
 
 Layout
 ------
 
 .. figure:: plots/s2i_delay_layout.png
 
-   s2i_delay, 114 um by 118 um, drawn by layout/s2i_delay.tcl (KLayout
+   s2i_delay, 113 um by 116 um, drawn by layout/s2i_delay.tcl (KLayout
    picture from scripts/plot_layout.py). From the bottom: memory A NMOS
    and PMOS rows, memory B NMOS and PMOS rows, dump composites. The
    stored-gate MIM capacitors sit beside each memory's PMOS row.
@@ -309,7 +316,8 @@ Curves
 The plots are drawn by `make plots` (scripts/plot_datasheet.tcl and
 scripts/plot_model_spectrum.tcl). The pattern, thd and wake plots come
 from `signoff sim` runs at tt on 24 December 2026 with the extracted
-s2i_delay and every other block as a schematic. The model's spectrum comes
+s2i_delay and every other block as a schematic, after the CPU-time
+changes (KLU solver, phase_inv in the phase buffer). The model's spectrum comes
 from the model bench at tt.
 
 .. figure:: plots/pattern.png
@@ -319,7 +327,7 @@ from the model bench at tt.
 
 .. figure:: plots/spectrum.png
 
-   Output spectrum of the 32-sample record of a 2J sine (thd bench), -54.4
+   Output spectrum of the 32-sample record of a 2J sine (thd bench), -54.2
    dB of THD over harmonics 2 to 9.
 
 .. figure:: plots/wake.png

@@ -271,13 +271,15 @@ Distortion split at ss_cold
 
 The budget gives each block -59 dB so that the two stay under -53 dB when
 their harmonics add in phase, which the -50 dB row at tt needs. The
-transconductor meets that at tt (-63.0 dB) and ff_hot (-62.6 dB) but
-gives -56.9 dB at ss_cold (thd bench, gm_thd_db, whole sign-off run on the
-extracted cell). At ss_cold the row is -44 dB, so the transconductor's
--56.9 dB leaves the delay cell up to -44.2 dB even with the harmonics in
-phase. The macro measures -50.6 dB there, 6.6 dB inside the row, and
--54.4 dB at tt, 4.4 dB inside the -50 dB row. The split at ss_cold is
-therefore transconductor -56.9 dB against a cell share of -44.2 dB. With
+transconductor meets that at tt (-63.3 dB) and ff_hot (-61.9 dB) but
+gives -56.8 dB at ss_cold (thd bench, gm_thd_db, clean-clone sign-off run
+of 24 December 2026 after the CPU-time changes, extracted cell). At
+ss_cold the row is -44 dB, so the transconductor's -56.8 dB leaves the
+delay cell up to -46.3 dB with the harmonics in phase, or -44.2 dB if
+they add in power. The macro measures -50.4 dB there, 6.4 dB inside the
+row, and -54.2 dB at tt, 4.2 dB inside the -50 dB row. The split at
+ss_cold is therefore transconductor -56.8 dB against a cell share of
+-46.3 dB at worst. With
 the earlier bias core the same split held at ff_hot instead
 (transconductor -53.7 dB, macro -50.6 dB).
 

@@ -138,8 +138,8 @@ configurations). The same run at fs gives a transmission error of
 
 The same change moved J down at the fast, hot crossings (13.6 uA at
 x_ff_hot_low_supply, 12.7 uA at x_ff_hot_rc_high), and the macro's
-transmission error there rose from 0.93 % and 0.78 % to 1.07 % and 1.29 %,
-against plus or minus 1 % (transmission bench, crossing run, extracted
+transmission error there rose from 0.93 % and 0.78 % to 1.07 % and 1.29 %
+(1.04 % and 1.30 % after the CPU-time changes), against plus or minus 1 % (transmission bench, crossing run, extracted
 cell). The cell alone stays at 0.60 % and 0.79 %, so the rest comes from the
 transconductor, whose output device MIA is at the edge of saturation there.
 Centring J at 16 uA raises J at x_ff_hot_rc_high only to 13.5 uA (DC run
@@ -403,15 +403,16 @@ loops raise the transconductor's output conductance to 14 to 21 uS between
 100 and 300 MHz, where the cell settles. The staircase is now driven
 through the transconductor's output admittance at 200 MHz, which the gm
 deck of the same command measures at each corner (72.1 kOhm with 30.4 fF
-at tt). The agreement is then 0.002, 0.084 and 0.100 points at tt, ss_cold
-and ff_hot.
+at tt). The agreement is then 0.040, 0.122 and 0.133 points at tt, ss_cold
+and ff_hot (clean-clone sign-off run after the CPU-time changes; 0.006,
+0.066 and 0.055 points before them).
 
 Sampled noise above its budget
 ------------------------------
 The .noise run of memory A at the end of p1b gives 46 nA rms for each
 memory step at tt, about 65 nA a side at the output, against the 24 nA a
-side of the noise budget. The model's SNDR estimate is therefore 47.3 to
-48.9 dB over the corners, against the 56 dB stretch goal. The row is a
+side of the noise budget. The model's SNDR estimate is therefore 47.6 to
+49.2 dB over the corners, against the 56 dB stretch goal. The row is a
 stretch row and stays printed as missed.
 
 Clock tree of the routed sequencer
@@ -443,3 +444,25 @@ Two slips in the flow's report scripts were found by their tests. Tcl's
 `string is double` accepts INF and NaN, so the slack parser now matches
 digits. A regular expression in the SPEF reader took port directions for
 net names, and the name map is now cut out with string operations.
+
+CI over its 30 minutes
+----------------------
+With the model, the logic bench, the flow and four planted faults, the
+whole CI took 2113 s and then 2461 s on 8 cores, over its 30 minutes. The
+matrix of every macro bench had 3108 equations: the kit's models give each
+MOSFET three body nodes, and 256 of the 584 MOSFETs were the separate
+fingers of the phase buffer's inv_2, inv_4 and inv_8. The model check of a
+planted fault ran the model bench's five decks one after another. The
+phase buffer's stages are now phase_inv, the same fingers as one device
+pair with a multiplier, both configurations use ngspice's KLU solver, and
+the model bench runs its decks side by side. The whole CI then took 726 s
+(doc/cpu_time.rst, with the time-step study that kept the 0.1 ns step).
+
+The first cut put the multiplier on instances of the kit's inv_1. signoff
+then wrote inv_1 into the netlist of the power and sleep benches twice,
+once for the phase buffer and once for the routed sequencer, and with the
+multiplier ngspice stopped on an unknown subcircuit of the sequencer in
+both benches (clean-clone run, power and sleep gave no value). phase_inv
+is a subcircuit of the project's own, so the kit's inv_1 comes in once. The
+cell transmission bench includes the phase buffer's netlist itself and
+now includes spice/phase_inv.spice beside it.

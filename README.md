@@ -41,7 +41,7 @@ other blocks are schematics with wire-load estimates between blocks.
 
 The figures below come from one `signoff run signoff/iwavehold.toml` and
 one `signoff run signoff/s2i_delay.toml`, run by `.ci/run` in a clean
-clone on 24 December 2026 (2113 s on 8 cores, exit 0, iwavehold SIGNOFF
+clone on 24 December 2026 (726 s on 8 cores, exit 0, iwavehold SIGNOFF
 OPEN with 20 of 22 spec items and all four planted faults caught,
 s2i_delay SIGNOFF PASS), over tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot
 (ff, 1.98 V, 105 C). Worst is the worst value over the corners the row
@@ -49,30 +49,32 @@ runs at. The offset row is three sigma of 20 mismatch samples at tt, and
 the headroom row runs at 1.62 and 1.98 V at every corner. The limits are
 the specification's. Note that signoff's own table marks the macro rows
 "on the schematic", because only s2i_delay is drawn; each run's netlist
-(cells.spice) holds the extracted s2i_delay.
+(cells.spice) holds the extracted s2i_delay. The pattern row at ff_hot
+stands 0.05 points from its limit, less than the 0.1 points by which
+ngspice's solver and step choices move it (doc/cpu_time.rst).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Pattern delayed by one period, worst sample error, typical corner | at most 1 % of full scale | 0.994 % | tt | met |
-| Pattern delayed by one period, worst sample error, every corner | at most 1.5 % of full scale | 1.471 % | ff_hot | met |
-| Transmission error, transconductor output current to macro output current | -1 to 1 % | -0.795 % | ss_cold | met |
-| Transmission error, stretch goal | -0.3 to 0.3 % | -0.795 % | ss_cold | missed (stretch) |
-| THD of the delay path, 2J sine, typical corner | at most -50 dB | -54.4 dB | tt | met |
-| THD of the delay path, 2J sine, every corner | at most -44 dB | -50.6 dB | ss_cold | met |
-| Output offset, three sigma of mismatch, no trim | -5 to 5 % of J | 6.53 % of J | tt | missed (open) |
-| Time from enable to ready | at most 2 us | 1.9967 us | ff_hot | met |
-| Output error against its final DC value when ready rises | -1 to 1 % | 0.580 % | ss_cold | met |
+| Pattern delayed by one period, worst sample error, typical corner | at most 1 % of full scale | 0.954 % | tt | met |
+| Pattern delayed by one period, worst sample error, every corner | at most 1.5 % of full scale | 1.450 % | ff_hot | met |
+| Transmission error, transconductor output current to macro output current | -1 to 1 % | -0.836 % | ss_cold | met |
+| Transmission error, stretch goal | -0.3 to 0.3 % | -0.836 % | ss_cold | missed (stretch) |
+| THD of the delay path, 2J sine, typical corner | at most -50 dB | -54.2 dB | tt | met |
+| THD of the delay path, 2J sine, every corner | at most -44 dB | -50.4 dB | ss_cold | met |
+| Output offset, three sigma of mismatch, no trim | -5 to 5 % of J | 6.59 % of J | tt | missed (open) |
+| Time from enable to ready | at most 2 us | 1.9967 us | ss_cold | met |
+| Output error against its final DC value when ready rises | -1 to 1 % | 0.527 % | ss_cold | met |
 | Supply power at 1.8 V and 27 C, sequencer included | at most 1 mW | 0.779 mW | tt | met |
 | Power-down supply current | at most 2 uA | 0.071 uA | ff_hot | met |
-| Least saturation margin, composites, pass device and transconductor | at least 50 mV | -80.3 mV | ff_hot, 1.62 V | missed (open) |
+| Least saturation margin, composites, pass device and transconductor | at least 50 mV | -80.2 mV | ff_hot, 1.62 V | missed (open) |
 | Composite rail regulator, phase margin | at least 45 deg | 57.2 deg | ff_hot | met |
 | Composite rail regulator, gain margin | at least 10 dB | 21.4 dB | ff_hot | met |
 | Common-mode current loop, phase margin | at least 45 deg | 89.1 deg | ss_cold | met |
 | Common-mode current loop, gain margin | at least 10 dB | 36.7 dB | ff_hot | met |
 | Bias current 1 us after the supply ramp, against its enabled value | -1 to 1 % | 0.030 % | ff_hot, 1 us ramp | met |
-| Transmission error of the delay cell alone (s2i_delay configuration) | -1 to 1 % | 0.648 % | ff_hot | met |
-| Model against transistors, transmission error (model bench) | at most 0.2 points | 0.100 points | ff_hot | met |
-| Model SNDR over 4096 samples, noise from .noise (estimate) | at least 56 dB | 47.3 dB | ss_cold | missed (stretch) |
+| Transmission error of the delay cell alone (s2i_delay configuration) | -1 to 1 % | 0.645 % | ff_hot | met |
+| Model against transistors, transmission error (model bench) | at most 0.2 points | 0.133 points | ff_hot | met |
+| Model SNDR over 4096 samples, noise from .noise (estimate) | at least 56 dB | 47.6 dB | ss_cold | missed (stretch) |
 | Sequencer logic bench around the model, failures (Icarus) | 0 | 0 | | met |
 | Sequencer reset test, unknown outputs (Icarus) | 0 | 0 | | met |
 | Sequencer through the stock OpenROAD flow, violations | 0 | 0 | slow and fast | met |
