@@ -216,8 +216,8 @@ nothing.
 
 The pattern row at ff_hot, 1.45 against 1.5, stands closer to its limit
 than the scatter of the simulation itself: the same deck gave 1.45 to
-1.58 with ngspice's two solvers, the phase buffer's two netlists and largest steps of 0.1 and 1 ns, and
-0.91 to 1.02 at tt (time-step study in doc/cpu_time.rst). The rows are
+1.58 with ngspice's two solvers, the phase buffer's two netlists and
+largest steps of 0.1 and 1 ns, and 0.90 to 1.02 at tt (time-step study in doc/cpu_time.rst). The rows are
 judged at the 0.1 ns step with the KLU solver.
 
 The model agrees with the transistors within 0.040, 0.122 and 0.133

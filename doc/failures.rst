@@ -140,7 +140,8 @@ The same change moved J down at the fast, hot crossings (13.6 uA at
 x_ff_hot_low_supply, 12.7 uA at x_ff_hot_rc_high), and the macro's
 transmission error there rose from 0.93 % and 0.78 % to 1.07 % and 1.29 %
 (1.04 % and 1.30 % after the CPU-time changes), against plus or minus 1 % (transmission bench, crossing run, extracted
-cell). The cell alone stays at 0.60 % and 0.79 %, so the rest comes from the
+cell). The cell alone stays at 0.60 % and 0.79 % (0.49 % and 0.81 % after
+the CPU-time changes), so the rest comes from the
 transconductor, whose output device MIA is at the edge of saturation there.
 Centring J at 16 uA raises J at x_ff_hot_rc_high only to 13.5 uA (DC run
 of the bias alone) and was not taken, because it moves every tt figure.
