@@ -8,8 +8,8 @@ vsequencer_en sequencer_en_source 0 pwl(0 0 {sequencer_time} 0 {sequencer_time+0
 rsequencer_en sequencer_en_source sequencer_en 100
 
 * mixer nodes of the fixture, unused here
-vmixp mixp 0 0.35
-vmixn mixn 0 0.35
+vmixp mixp 0 0
+vmixn mixn 0 0
 
 * bias, with the transconductor and cmfb inputs as their bias diodes
 xbias vdd 0 en ib_gm ib_cm ib_reg ij bias

@@ -16,11 +16,16 @@
 .include cell_harness.spice
 
 * input current, stepping at the same time as the transmission bench's mixer
+* The record goes on with 3J and 4J for the composite's range, each sign
+* held until its last sample has been read, and each range is measured in
+* a window of its own.
 .param tstart=362.5n j=15u rsource=300k
-isource iinn iinp pwl(0 {j} {tstart+301n} {j} {tstart+303n} {-j})
+isource iinn iinp pwl(0 {j} {tstart+301n} {j} {tstart+303n} {-j}
++ {tstart+701n} {-j} {tstart+703n} {3*j} {tstart+1001n} {3*j} {tstart+1003n} {-3*j}
++ {tstart+1401n} {-3*j} {tstart+1403n} {4*j} {tstart+1701n} {4*j} {tstart+1703n} {-4*j})
 rsource iinp iinn {rsource}
 
-.tran 0.1n {tstart+700n}
+.tran 0.1n {tstart+2100n}
 .control
 set num_threads=1
 save v(p1b) v(vddc) v(vq) v(iinp) v(iinn) i(vinp) i(vinn) i(voutp) i(voutn)

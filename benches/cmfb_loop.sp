@@ -5,8 +5,8 @@
 .include ../spice/iwavehold_analog.spice
 
 * hold the mixer at its common mode, enable the macro
-vmixp mixp 0 0.35
-vmixn mixn 0 0.35
+vmixp mixp vcm 0
+vmixn mixn vcm 0
 ven en 0 {vdd}
 
 * drive the phase inputs at DC, one state at a time from the control block
@@ -20,7 +20,7 @@ vr_dump r_dump 0 0
 vr_hold r_hold 0 0
 
 * place the macro with the cmfb output apart from the sinks' control
-xmacro vdd 0 vinp vinn iinp iinn iinp iinn cm_out cm_ctl ioutp ioutn vddc vq en
+xmacro vdd 0 vinp vinn iinp iinn iinp iinn cm_out cm_ctl ioutp ioutn vddc vq vcm en
 + r_p1 r_p1a r_p1b r_p2 r_p2a r_p2b r_dump r_hold
 + p1 p1_b p1a p1a_b p1b p1b_b p2 p2_b p2a p2a_b p2b p2b_b dump dump_b hold hold_b iwavehold_analog
 

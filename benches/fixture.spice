@@ -4,8 +4,9 @@
 * mixer through real source impedances, and the output loaded by a copy
 * of the delay cell on the same rail and phase bus, terminated in
 * diode-connected composites. A deck that includes this file adds the
-* macro (macro_rtl.spice or macro_gates.spice), the mixer sources vmixp
-* and vmixn, and its own analysis.
+* macro (macro_rtl.spice or macro_gates.spice), the mixer sources around
+* the macro's common-mode reference vcm (its own or drive_search.spice),
+* and its own analysis.
 
 * supply, 1 ohm source
 vsupply supply 0 {vdd}

@@ -10,8 +10,8 @@
 .include sequencer_rtl.spice
 
 .param tstart=362.5n
-vmixp mixp 0 0.35
-vmixn mixn 0 0.35
+vmixp mixp vcm 0
+vmixn mixn vcm 0
 
 .tran 0.1n {tstart+160n}
 .control

@@ -2,34 +2,61 @@
 *
 * Ten DC levels from -2J to +2J, one a period, in an order that makes
 * every step large. The mixer steps in cycle 0 of each period, while the
-* input flows into the dump composites.
+* input flows into the dump composites. The drive that gives 2J is found
+* at the transconductor's own operating point, at the start of the
+* transient.
 
 .include fixture.spice
 .include macro_rtl.spice
 .include ../spice/iwavehold_analog.spice
 .include sequencer_rtl.spice
+.include drive_search.spice
 
 * Periods start at cycle 0; the first three settle the loops
-.param tstart=362.5n
-.param v0=-0.2 v1=0.2 v2=-0.15556 v3=0.15556 v4=-0.11111 v5=0.11111 v6=-0.06667 v7=0.06667 v8=-0.02222 v9=0.02222
-vmixp mixp 0 pwl(0 0.35 {tstart+1n} 0.35
-+ {tstart+3n} {0.35+v0} {tstart+101n} {0.35+v0} {tstart+103n} {0.35+v1} {tstart+201n} {0.35+v1}
-+ {tstart+203n} {0.35+v2} {tstart+301n} {0.35+v2} {tstart+303n} {0.35+v3} {tstart+401n} {0.35+v3}
-+ {tstart+403n} {0.35+v4} {tstart+501n} {0.35+v4} {tstart+503n} {0.35+v5} {tstart+601n} {0.35+v5}
-+ {tstart+603n} {0.35+v6} {tstart+701n} {0.35+v6} {tstart+703n} {0.35+v7} {tstart+801n} {0.35+v7}
-+ {tstart+803n} {0.35+v8} {tstart+901n} {0.35+v8} {tstart+903n} {0.35+v9})
-vmixn mixn 0 pwl(0 0.35 {tstart+1n} 0.35
-+ {tstart+3n} {0.35-v0} {tstart+101n} {0.35-v0} {tstart+103n} {0.35-v1} {tstart+201n} {0.35-v1}
-+ {tstart+203n} {0.35-v2} {tstart+301n} {0.35-v2} {tstart+303n} {0.35-v3} {tstart+401n} {0.35-v3}
-+ {tstart+403n} {0.35-v4} {tstart+501n} {0.35-v4} {tstart+503n} {0.35-v5} {tstart+601n} {0.35-v5}
-+ {tstart+603n} {0.35-v6} {tstart+701n} {0.35-v6} {tstart+703n} {0.35-v7} {tstart+801n} {0.35-v7}
-+ {tstart+803n} {0.35-v8} {tstart+901n} {0.35-v8} {tstart+903n} {0.35-v9})
+* va is the trial drive a side for 2J, and the levels are in units of the drive
+.param sequencer_time=309.6n tstart=662.5n va=0.2 target=30u
+.param l0=-1 l1=1 l2={-7/9} l3={7/9} l4={-5/9} l5={5/9} l6={-3/9} l7={3/9} l8={-1/9} l9={1/9}
+vdrive_shape drive_shape 0 pwl(0 1 {servo_stop+1n} 1 {servo_stop+3n} 0 {tstart+1n} 0
++ {tstart+3n} {l0} {tstart+101n} {l0} {tstart+103n} {l1} {tstart+201n} {l1}
++ {tstart+203n} {l2} {tstart+301n} {l2} {tstart+303n} {l3} {tstart+401n} {l3}
++ {tstart+403n} {l4} {tstart+501n} {l4} {tstart+503n} {l5} {tstart+601n} {l5}
++ {tstart+603n} {l6} {tstart+701n} {l6} {tstart+703n} {l7} {tstart+801n} {l7}
++ {tstart+803n} {l8} {tstart+901n} {l8} {tstart+903n} {l9})
 
 .tran 0.1n {tstart+1100n}
 .control
-save v(p1b) v(vddc) v(vq) v(xmacro.ij) i(vgmp) i(vgmn) i(vloadp) i(vloadn)
+save v(p1b) v(vddc) v(vq) v(xmacro.ij) i(vgmp) i(vgmn) i(vloadp) i(vloadn) v(drive)
 run
 
+* check the drive search
+* Each check stops the run in its else branch, which an expression that
+* fails to evaluate also takes.
+let servo_end = servo_stop
+let window_start = servo_stop - 20n
+let hold_time = servo_stop + 2n
+let servo_current = 0.5*(i(vgmp) - i(vgmn))
+meas tran current avg servo_current from=$&window_start to=$&servo_end
+meas tran held find v(drive) at=$&hold_time
+echo "drive search: $&held V a side gives $&current A at the end of the servo"
+if current > 0.1*target
+  echo "drive search: the transconductor is alive"
+else
+  echo "error: the transconductor gives $&current A, so the macro is dead"
+  quit 1
+end
+if abs(current/target - 1) <= 0.01
+  echo "drive search: within 1 % of $&target A"
+else
+  echo "error: the drive search ends $&current A from a target of $&target A"
+  quit 1
+end
+if abs(v(drive)[length(time) - 1]/held - 1) <= 1m
+  let drive_mv = 1000*held
+  print drive_mv
+else
+  echo "error: the drive does not hold through the transient"
+  quit 1
+end
 
 * write the currents for the sample script
 let iinp = i(vgmp)

@@ -17,8 +17,8 @@
 * ready is still low then, so the ready counter's once-a-period clock is
 * counted too.
 .param va=0.2 fsig={3/(16*100n)}
-vmixp mixp 0 sin(0.35 {va} {fsig} 0 0 0)
-vmixn mixn 0 sin(0.35 {-va} {fsig} 0 0 0)
+vmixp mixp vcm sin(0 {va} {fsig} 0 0 0)
+vmixn mixn vcm sin(0 {-va} {fsig} 0 0 0)
 
 .tran 0.1n 1234n
 .control

@@ -2,22 +2,54 @@
 *
 * DC +J for three periods, then -J for three. The gain is taken from the
 * sampled transconductor current to the output current one period later.
+* The drive that gives J is found at the transconductor's own operating
+* point, at the start of the transient.
 
 .include fixture.spice
 .include macro_rtl.spice
 .include ../spice/iwavehold_analog.spice
 .include sequencer_rtl.spice
+.include drive_search.spice
 
 * Periods start at cycle 0; the first three settle the loops
-.param tstart=362.5n vj=0.1
-vmixp mixp 0 pwl(0 {0.35+vj} {tstart+301n} {0.35+vj} {tstart+303n} {0.35-vj})
-vmixn mixn 0 pwl(0 {0.35-vj} {tstart+301n} {0.35-vj} {tstart+303n} {0.35+vj})
+* va is the trial drive a side for J
+.param sequencer_time=309.6n tstart=662.5n va=0.1 target=15u
+vdrive_shape drive_shape 0 pwl(0 1 {tstart+301n} 1 {tstart+303n} -1)
 
 .tran 0.1n {tstart+700n}
 .control
-save v(p1b) v(vddc) v(vq) v(xmacro.ij) i(vgmp) i(vgmn) i(vloadp) i(vloadn)
+save v(p1b) v(vddc) v(vq) v(xmacro.ij) i(vgmp) i(vgmn) i(vloadp) i(vloadn) v(mixp) v(mixn) v(drive)
 run
 
+* check the drive search
+* Each check stops the run in its else branch, which an expression that
+* fails to evaluate also takes.
+let servo_end = servo_stop
+let window_start = servo_stop - 20n
+let hold_time = servo_stop + 2n
+let servo_current = 0.5*(i(vgmp) - i(vgmn))
+meas tran current avg servo_current from=$&window_start to=$&servo_end
+meas tran held find v(drive) at=$&hold_time
+echo "drive search: $&held V a side gives $&current A at the end of the servo"
+if current > 0.1*target
+  echo "drive search: the transconductor is alive"
+else
+  echo "error: the transconductor gives $&current A, so the macro is dead"
+  quit 1
+end
+if abs(current/target - 1) <= 0.01
+  echo "drive search: within 1 % of $&target A"
+else
+  echo "error: the drive search ends $&current A from a target of $&target A"
+  quit 1
+end
+if abs(v(drive)[length(time) - 1]/held - 1) <= 1m
+  let drive_mv = 1000*held
+  print drive_mv
+else
+  echo "error: the drive does not hold through the transient"
+  quit 1
+end
 
 * write the currents for the sample script
 let iinp = i(vgmp)
@@ -26,5 +58,5 @@ let ioutp = i(vloadp)
 let ioutn = i(vloadn)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(p1b) iinp iinn ioutp ioutn v(vddc) v(vq)
+wrdata waves.txt v(p1b) iinp iinn ioutp ioutn v(vddc) v(vq) v(mixp) v(mixn)
 .endc

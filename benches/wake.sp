@@ -11,8 +11,8 @@
 
 * Wake just after the falling clock edge at 103.125 ns
 .param en_start=0 en_time=103.35n sequencer_time=103.35n vj=0.1
-vmixp mixp 0 {0.35+vj}
-vmixn mixn 0 {0.35-vj}
+vmixp mixp vcm {vj}
+vmixn mixn vcm {-vj}
 
 .tran 0.1n 2500n
 .control

@@ -44,17 +44,17 @@ Results
 -------
 
 Every figure below comes from `make crossings` (`signoff sim` on
-crossings/iwavehold.toml and crossings/s2i_delay.toml) on 24 December
-2026, after the CPU-time changes of doc/cpu_time.rst (KLU solver,
-phase_inv in the phase buffer), with every block as a schematic except s2i_delay and
-its load copy, which are the extracted layout, and with the bias core of
-a high-Vt diode against a standard-Vt twin. The runs were
-`signoff sim crossings/iwavehold.toml startup`,
-`signoff sim crossings/iwavehold.toml headroom regulator_loop cmfb_loop`
-and `signoff sim crossings/iwavehold.toml transmission` at the five
-crossing corners, and `signoff sim crossings/s2i_delay.toml
-cell_transmission` for the cell alone, each with `--corner` naming the
-crossings.
+crossings/iwavehold.toml and crossings/s2i_delay.toml) on 25 December
+2026, after the transconductor was redesigned (doc/transconductor.rst),
+with every block as a schematic except s2i_delay and its load copy, which
+are the extracted layout. The runs were `signoff sim
+crossings/iwavehold.toml startup regulator_loop cmfb_loop headroom
+transmission` at the five crossing corners and `signoff sim
+crossings/s2i_delay.toml cell_transmission` for the cell alone, each with
+`--corner` naming the crossings. The transconductor's stack bench ran
+separately in the same configuration (run stack3), at ss_cold, at
+x_ss_cold_rc_low, x_ff_hot_low_supply and x_fs_low_supply (fs, 27 C,
+1.62 V), and its figures are in doc/transconductor.rst.
 
 Bias (startup bench)
 ~~~~~~~~~~~~~~~~~~~~
@@ -67,19 +67,19 @@ Bias (startup bench)
      - Start-up error, 1 us ramp
    * - x_ss_cold_rc_low
      - 18.05 uA
-     - 0.004 %
+     - 0.003 %
    * - x_ff_hot_low_supply
      - 13.62 uA
-     - 0.137 %
+     - 0.134 %
    * - x_ff_hot_rc_high
      - 12.66 uA
-     - 0.099 %
+     - 0.092 %
    * - x_sf
      - 14.24 uA
-     - 0.046 %
+     - 0.044 %
    * - x_fs
      - 14.37 uA
-     - 0.036 %
+     - 0.031 %
 
 The bias starts at every crossing and keeps J inside the 11 to 20 uA
 window. With the earlier core of a standard-Vt diode against a long
@@ -101,28 +101,28 @@ Rail regulator and common-mode loop
      - cmfb_loop phase margin (worst state)
      - gain margin
    * - x_ss_cold_rc_low
-     - 66.5 deg
+     - 66.2 deg
      - 23.3 dB
      - 88.5 deg
      - 38.6 dB
    * - x_ff_hot_low_supply
-     - 59.8 deg
+     - 59.5 deg
      - 22.5 dB
      - 98.5 deg
      - 36.8 dB
    * - x_ff_hot_rc_high
-     - 58.7 deg
-     - 22.7 dB
+     - 58.1 deg
+     - 22.6 dB
      - 99.0 deg
      - 37.2 dB
    * - x_sf
-     - 57.8 deg
+     - 56.9 deg
      - 21.6 dB
      - 90.6 deg
      - 37.3 dB
    * - x_fs
-     - 60.3 deg
-     - 22.3 dB
+     - 60.2 deg
+     - 22.4 dB
      - 92.0 deg
      - 36.5 dB
 
@@ -138,29 +138,27 @@ Headroom
      - 1.62 V
      - 1.98 V
    * - x_ss_cold_rc_low
-     - 62.3 mV
-     - 306.9 mV
+     - 62.9 mV
+     - 89.3 mV
    * - x_ff_hot_low_supply
-     - -61.4 mV
-     - 16.0 mV
+     - 62.1 mV
+     - 75.5 mV
    * - x_ff_hot_rc_high
-     - -48.1 mV
-     - 25.4 mV
+     - 37.0 mV
+     - 52.9 mV
    * - x_sf
-     - 113.1 mV
-     - 275.8 mV
+     - 84.1 mV
+     - 87.0 mV
    * - x_fs
-     - -115.7 mV
-     - 1.3 mV
+     - 78.9 mV
+     - 85.8 mV
 
-The headroom row (at least 50 mV) misses wherever the NMOS is fast. A
-rerun of the same decks that prints every device at the ends of p1b and
-p2b puts the transconductor's output devices first at each of these
-crossings: MIA at -76.4 mV and MIB at -65.5 mV at x_fs, 1.62 V, MIA at
-14.8 mV at x_fs, 1.98 V, MIA at -47.2 mV at x_ff_hot_low_supply, 1.62 V,
-and MIA at -34.7 mV at x_ff_hot_rc_high, 1.62 V. The next devices keep
-80 mV or more. This is the fault of the headroom row at ff_hot and stays
-open in signoff/pending as crossing_fast_nmos_headroom.
+The old transconductor missed the row (at least 50 mV) at every fast NMOS
+crossing, down to -115.7 mV at x_fs. With the mixer's common mode from the
+vcm port it holds at every crossing but x_ff_hot_rc_high, 1.62 V, where
+it keeps 37.0 mV. The device that sets that figure was not identified in
+this run, and the case stays open in signoff/pending as
+crossing_fast_nmos_headroom.
 
 Transmission
 ~~~~~~~~~~~~
@@ -171,33 +169,42 @@ Transmission
    * - Corner
      - Macro (transmission)
      - Delay cell alone (cell_transmission)
+     - Cell alone at 3J
+     - Cell alone at 4J
    * - x_ss_cold_rc_low
-     - -0.72 %
-     - -0.34 %
+     - -1.06 %
+     - -0.77 %
+     - -0.78 %
+     - -0.78 %
    * - x_ff_hot_low_supply
-     - 1.04 %
-     - 0.49 %
+     - 0.33 %
+     - -0.51 %
+     - -1.31 %
+     - -3.00 %
    * - x_ff_hot_rc_high
-     - 1.30 %
-     - 0.81 %
+     - 0.61 %
+     - -0.31 %
+     - -1.02 %
+     - -2.47 %
    * - x_sf
-     - 0.05 %
-     - 0.34 %
-   * - x_fs
+     - -0.36 %
+     - -0.43 %
+     - -0.38 %
      - -0.34 %
-     - -0.40 %
+   * - x_fs
+     - -0.86 %
+     - -1.03 %
+     - -1.15 %
+     - -1.54 %
 
-The cell alone meets its row (plus or minus 1 %) at every crossing. The
-macro misses at the two fast, hot crossings, where J is lowest (12.7 to
-13.6 uA) and the transconductor's output devices are at the edge of
-saturation, so its output current follows the cell's input node while
-the sample settles. With the earlier bias core the same crossings gave
-0.93 % and 0.78 %, and x_fs gave -1.04 %. Before the CPU-time changes the
-current core gave 1.07 % and 1.29 % there, with the cell alone at 0.60 %
-and 0.79 %; the loop, headroom and start-up figures did not move. The case stays open in
-signoff/pending as crossing_hot_transmission. The phase buffer,
-sequencer, rail and bias work at every crossing, since each bench ran its
-whole record with the rail and reference up.
+The two fast, hot crossings that the old transconductor missed (1.04 %
+and 1.30 %) now give 0.33 % and 0.61 %, because the current into the cell
+no longer follows the cell's node. The macro misses at x_ss_cold_rc_low
+(-1.06 %) and the cell alone at x_fs (-1.03 %), against plus or minus 1 %.
+Both errors are negative, as the cell's is at every sign-off corner since
+its stored NMOS gates have hold capacitors, and the case stays open in
+signoff/pending as crossing_transmission. Each bench set J from the
+transconductor's own Gm, within 0.4 % of 15 uA in the sampled input.
 
 Offset at the extreme corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -205,9 +212,7 @@ Offset at the extreme corners
 The offset row runs its 20 mismatch samples at tt only in sign-off. The
 same 20 seeds were run at ss_cold and ff_hot with `signoff sim
 crossings/iwavehold.toml offset --corner ss_cold,ff_hot` (extracted cell,
-part of `make crossings`). Three sigma about the mean spans -5.85 % to
-5.73 % of J at ss_cold and -6.44 % to 7.34 % of J at ff_hot (sigma 1.93 %
-and 2.30 % of J), against 5 %; at tt the sign-off run gives -6.21 % to
-6.59 %. With the earlier bias core, sigma was 2.98 % of J at ss_cold and
-3.5 % at ff_hot, and three sigma reached -11.2 % of J at ff_hot. This
-stays open with the offset row.
+part of `make crossings`). Three sigma about the mean spans -6.06 % to
+3.30 % of J at ss_cold and -5.60 % to 3.55 % of J at ff_hot (sigma 2.15 %
+and 2.11 % of J), against 5 %; at tt the sign-off run gives -6.52 % to
+6.34 %. This stays open with the offset row.

@@ -23,7 +23,7 @@ Operating conditions
    * - Clock clk
      - 160 MHz, 16 cycles a sample period
    * - Mixer common mode
-     - 0.35 V through 1 kOhm a side, at most 0.2 V of swing a side
+     - from the vcm port (0.39 V at ss_cold to 0.69 V at ff_hot), through 1 kOhm a side, at most 0.23 V of swing a side at 2J
    * - J, quiescent current of a composite
      - 15 uA at tt, 11 to 20 uA at every corner
    * - Full scale
@@ -43,7 +43,10 @@ Ports
      - 1.8 V supply and ground
    * - vinp, vinn
      - input
-     - mixer voltage, 0.35 V common mode
+     - mixer voltage around vcm
+   * - vcm
+     - output
+     - the mixer's common mode, from replicas of the transconductor's follower and sense diode; a reference for the mixer's load, which must draw no DC current from it
    * - ioutp, ioutn
      - output
      - delayed current, positive out of the macro into the next stage
@@ -114,12 +117,12 @@ Figures
 -------
 
 The figures come from one `signoff run signoff/iwavehold.toml` and one
-`signoff run signoff/s2i_delay.toml`, run by `.ci/run` in a clean clone on
-24 December 2026 (726 s, exit 0, after the CPU-time changes of
-doc/cpu_time.rst), over tt, ss_cold and ff_hot. s2i_delay and the load copy
-are its extracted layout (capacitance only). Every other block is a
-schematic with wire-load estimates between blocks. signoff's own table
-calls the macro rows "on the schematic" because only s2i_delay is drawn.
+`signoff run signoff/s2i_delay.toml` in the working tree on 25 December
+2026, after the transconductor was redesigned (doc/transconductor.rst),
+over tt, ss_cold and ff_hot. s2i_delay and the load copy are its
+extracted layout (capacitance only). Every other block is a schematic with
+wire-load estimates between blocks. signoff's own table calls the macro
+rows "on the schematic" because only s2i_delay is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -131,29 +134,29 @@ calls the macro rows "on the schematic" because only s2i_delay is drawn.
      - ff_hot
    * - Pattern delayed by one period, worst sample error (% of full scale)
      - at most 1.0 at tt, 1.5 at every corner
-     - 0.95
-     - 1.13
-     - 1.45
+     - 0.66
+     - 0.61
+     - 0.78
    * - Transmission error (%)
      - -1 to 1 (stretch -0.3 to 0.3)
-     - -0.37
-     - -0.84
-     - 0.24
+     - -0.66
+     - -0.75
+     - -0.68
    * - THD of the delay path, 2J sine (dB)
      - at most -50 at tt, -44 at every corner
-     - -54.2
-     - -50.4
-     - -57.1
+     - -61.9
+     - -57.6
+     - -64.0
    * - Time from enable to ready (us)
      - at most 2
-     - 1.99671
      - 1.99673
+     - 1.99671
      - 1.99672
    * - Output error when ready rises (%)
      - -1 to 1
-     - -0.01
-     - 0.53
-     - -0.06
+     - -0.03
+     - 0.003
+     - 0.02
    * - Power-down supply current (uA)
      - at most 2
      - 0.004
@@ -161,76 +164,81 @@ calls the macro rows "on the schematic" because only s2i_delay is drawn.
      - 0.071
    * - Regulator phase margin (deg)
      - at least 45
-     - 58.7
-     - 63.6
-     - 57.2
+     - 57.9
+     - 63.2
+     - 56.6
    * - Regulator gain margin (dB)
      - at least 10
      - 21.8
-     - 23.2
+     - 23.1
      - 21.4
    * - Common-mode loop phase margin (deg)
      - at least 45
-     - 90.7
-     - 89.1
-     - 99.2
+     - 89.4
+     - 88.0
+     - 91.8
    * - Common-mode loop gain margin (dB)
      - at least 10
-     - 36.9
-     - 36.7
-     - 36.7
+     - 34.4
+     - 32.3
+     - 34.4
    * - Delay cell alone, transmission error (%)
      - -1 to 1
-     - -0.03
-     - -0.48
-     - 0.64
+     - -0.69
+     - -0.62
+     - -0.75
    * - Least saturation margin at 1.62 V (mV)
      - at least 50
-     - 119.1
-     - 98.4
-     - -80.2
+     - 83.4
+     - 72.8
+     - 80.9
    * - Least saturation margin at 1.98 V (mV)
      - at least 50
-     - 187.7
-     - 313.7
-     - 3.2
+     - 87.7
+     - 78.6
+     - 83.3
    * - Bias start-up error, 1 and 100 us ramps (%)
      - -1 to 1
-     - 0.027
-     - 0.017
-     - 0.030
+     - 0.023
+     - 0.012
+     - 0.028
 
-The macro draws 0.779 mW at tt with a full-scale sine, the routed
-sequencer with its wire capacitance and the phase bus included and the next stage's rail current taken out. The output
-offset is 6.6 % of J three sigma of 20 mismatch samples at tt (three
-sigma about the mean from -6.2 % to 6.6 % of J), against 5 %. J, the composite current set by
-the bias, is 13.5 uA at ss_cold, 15.0 uA at tt and 16.7 uA at ff_hot
-(startup bench, `signoff sim`), and stays within 12.7 to 18.0 uA at the
-crossing corners recorded in doc/crossings.rst.
+The macro draws 0.927 mW at tt with a full-scale sine, the routed
+sequencer with its wire capacitance and the phase bus included and the
+next stage's rail current taken out. The output offset is 6.5 % of J three
+sigma of 20 mismatch samples at tt, against 5 %.
 
-Two rows are not met. The offset and the saturation margin at ff_hot,
-1.62 V are set by the transconductor; each is listed in signoff/pending
-with its recorded attempts in the design failure notes. The transmission
-error at tt and ss_cold misses its 0.3 % stretch goal, which gates
-nothing.
+The benches that run at 2J set their drive from the transconductor's own
+Gm in the first 290 ns of each run. The sampled input is then 29.94 to
+30.01 uA in the pattern, thd and headroom benches at every corner, and
+14.97 to 14.99 uA in the transmission bench, with drives of 177 to 221 mV
+a side at 2J (88 to 110 mV at J).
 
-The pattern row at ff_hot, 1.45 against 1.5, stands closer to its limit
-than the scatter of the simulation itself: the same deck gave 1.45 to
-1.58 with ngspice's two solvers, the phase buffer's two netlists and
-largest steps of 0.1 and 1 ns, and 0.90 to 1.02 at tt (time-step study in doc/cpu_time.rst). The rows are
-judged at the 0.1 ns step with the KLU solver.
+Full scale is plus or minus 2J. The composite alone stays within 1.1 % of
+transmission error from DC inputs of 3J and within 1.7 % from 4J
+(cell_transmission bench, s2i_delay configuration, same day: 3J -0.65,
+-0.64 and -1.05 %, 4J -0.63, -0.26 and -1.70 % at tt, ss_cold and ff_hot).
+The macro's range is set by the transconductor, whose class A loop device
+turns off near 2.9J at ss_cold, 3.3J at tt and 3.7J at ff_hot (stack
+bench in the crossing configuration, same day).
 
-The model agrees with the transistors within 0.040, 0.122 and 0.133
-percentage points of transmission error at tt, ss_cold and ff_hot (row at
-most 0.2; model bench, whose own macro transmission run uses the extracted
-cell). The sequencer's logic bench around the model gives 0 failures and
-its reset test 0 unknown outputs (Icarus). Through the stock OpenROAD flow
-the sequencer has 0 routing, DRC and antenna violations, 1.53 ns of worst
-setup slack (slow corner) and 0.157 ns of worst hold slack (fast corner),
-with a 5 % derate. The model's SNDR estimate over 4096 samples is 49.2,
-47.6 and 48.9 dB at tt, ss_cold and ff_hot, against the 56 dB stretch goal,
-because the sampled noise from .noise is 38 to 52 nA rms for each memory
-step, above its budget.
+Two rows are not met: the offset, which the transconductor's sense
+mirror sets, and the model's agreement with the transistors. Each is
+listed in signoff/pending with its reason. The transmission error misses
+its 0.3 % stretch goal, which gates nothing.
+
+The model agrees with the transistors within 0.37, 0.21 and 0.42
+percentage points of transmission error at tt, ss_cold and ff_hot, against
+a row of at most 0.2 (model bench, whose own macro transmission run uses
+the extracted cell). The sequencer's logic bench around the model gives 0
+failures and its reset test 0 unknown outputs (Icarus). Through the stock
+OpenROAD flow the sequencer has 0 routing, DRC and antenna violations,
+1.53 ns of worst setup slack (slow corner) and 0.157 ns of worst hold slack
+(fast corner), with a 5 % derate. The model's SNDR estimate over 4096
+samples is 52.5, 54.1 and 51.5 dB at tt, ss_cold and ff_hot, against the 56 dB
+stretch goal. The sampled noise from .noise is 26.6 to 38.8 nA rms for each
+memory step, down from 38 to 52 nA before the stored NMOS gates had
+capacitors of their own.
 
 Model
 -----
@@ -240,7 +248,7 @@ are fitted at each corner by the model bench from runs of the blocks alone
 (the transconductor's DC sweep, a DC staircase of the extracted s2i_delay,
 the bias and rail from en, and a .noise run of a held composite), and
 never from the macro's own run. The table gives the fitted values from
-the same clean-clone sign-off run. The noise figure is an estimate from
+the same sign-off run. The noise figure is an estimate from
 .noise, since ngspice has no periodic noise analysis.
 
 .. list-table::
@@ -251,55 +259,56 @@ the same clean-clone sign-off run. The noise figure is an estimate from
      - ss_cold
      - ff_hot
    * - Transconductance gm_s (uS)
-     - 76.0
-     - 68.4
-     - 85.1
+     - 75.6
+     - 68.0
+     - 84.9
    * - Transconductor third-order term gm_a3_per_a2 (1/A^2)
-     - -1.29e6
-     - 1.11e6
-     - -2.05e6
+     - -1.19e6
+     - -7.77e5
+     - -1.03e6
    * - Memory step gain error memory_gain_error
-     - -0.00185
-     - -0.00421
-     - 0.00162
+     - -0.00533
+     - -0.00518
+     - -0.00547
    * - Memory step offset memory_offset_a (nA)
-     - -38.3
-     - -24.9
-     - -43.5
+     - 10.8
+     - 23.9
+     - 16.0
    * - Memory step second-order term memory_a2_per_a (1/A)
-     - 54.6
-     - 94.1
-     - 33.1
+     - 26.1
+     - 19.1
+     - 17.9
    * - Memory step third-order term memory_a3_per_a2 (1/A^2)
-     - 7.97e5
-     - 3.41e6
-     - 8.11e5
+     - 7.59e5
+     - 1.76e6
+     - -1.4e5
    * - Sampled noise a memory step noise_a_rms (nA rms)
-     - 46.4
-     - 37.6
-     - 52.4
+     - 33.5
+     - 26.6
+     - 38.8
    * - Wake time constant wake_tau_s (ns)
      - 118
-     - 410
-     - 139
+     - 409
+     - 138
    * - Model transmission error (%)
-     - -0.334
-     - -0.714
-     - 0.370
+     - -1.029
+     - -0.969
+     - -1.098
    * - Macro transmission error, same command (%)
-     - -0.374
-     - -0.836
-     - 0.237
+     - -0.657
+     - -0.755
+     - -0.677
 
 Layout
 ------
 
 .. figure:: plots/s2i_delay_layout.png
 
-   s2i_delay, 113 um by 116 um, drawn by layout/s2i_delay.tcl (KLayout
+   s2i_delay, 158 um by 130 um, drawn by layout/s2i_delay.tcl (KLayout
    picture from scripts/plot_layout.py). From the bottom: memory A NMOS
    and PMOS rows, memory B NMOS and PMOS rows, dump composites. The
-   stored-gate MIM capacitors sit beside each memory's PMOS row.
+   stored-gate MIM capacitors, PMOS and NMOS, sit at the ends of each
+   memory's rows.
 
 Each memory's coarse and fine composites of both sides form one
 common-centroid array of half-width devices (C+ F- C- F+ F+ C- F- C+) with
@@ -313,12 +322,12 @@ schematic in LVS.
 Curves
 ------
 
-The plots are drawn by `make plots` (scripts/plot_datasheet.tcl and
-scripts/plot_model_spectrum.tcl). The pattern, thd and wake plots come
-from `signoff sim` runs at tt on 24 December 2026 with the extracted
-s2i_delay and every other block as a schematic, after the CPU-time
-changes (KLU solver, phase_inv in the phase buffer). The model's spectrum comes
-from the model bench at tt.
+The plots are drawn by scripts/plot_datasheet.tcl and
+scripts/plot_model_spectrum.tcl from the waves of the pattern, thd, wake
+and model benches at tt in the sign-off run of 25 December 2026 in the
+working tree, with the extracted s2i_delay and every other block as a
+schematic. `make plots` redraws them from `signoff sim` runs of the same
+benches. The model's spectrum comes from the model bench at tt.
 
 .. figure:: plots/pattern.png
 
@@ -327,7 +336,7 @@ from the model bench at tt.
 
 .. figure:: plots/spectrum.png
 
-   Output spectrum of the 32-sample record of a 2J sine (thd bench), -54.2
+   Output spectrum of the 32-sample record of a 2J sine (thd bench), -61.9
    dB of THD over harmonics 2 to 9.
 
 .. figure:: plots/wake.png
@@ -347,7 +356,9 @@ Design notes
 
 Each memory stores its NMOS and PMOS gates on separate switches, each with
 a half-size dummy, so a move of vddc between write and read does not reach
-the stored current. Each stored PMOS gate also has 100 fF to vddc. Each
+the stored current. Each stored PMOS gate also has 100 fF to vddc, and
+each stored NMOS gate 150 fF to vss, the most that the fine phase's
+settling at ss_cold allows. Each
 stored gate has a half-width device of the same type with source and drain
 on the other side's node, which cancels the Cgd coupling of a drain step
 (Switched-current analog memories, "Cancelling capacitive coupling in
@@ -356,3 +367,5 @@ switches between its tap and its drains, on while it is written, so the
 drain sees the same drop when written and read (Switched-current analog
 memories, "Output switch compensation").
 
+The transconductor, its headroom stack, its offset budget by device group
+and its noise are described in doc/transconductor.rst.

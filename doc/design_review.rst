@@ -266,6 +266,83 @@ the flow found cases 26 to 28.
      - flow/check_clock.tcl in the flow (exactly one and2 on clk); sleep
        bench on the routed netlist at every corner
 
+Review of the built macro
+-------------------------
+
+A review of the built macro read the netlists and waveforms of a clean-clone
+run and ran benches at corners that CI does not run. Cases T1 to T5 are
+the transconductor's, and C1 is the delay cell's. The figures of the fixes
+come from the sign-off runs in the working tree on 25 December 2026
+(schematic blocks and the extracted delay cell) and from the stack bench
+in the crossing configuration (run stack3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Offset 6.59 % of J three sigma against 5 %. The follower-current
+       mirror and the pfet_01v8_lvt follower reach the degeneration node
+       one for one.
+     - high
+     - A new transconductor with a 160 um2 follower in weak inversion and
+       a standard-Vt sense mirror, and an offset budget by device group
+       from a contribution run. Still 6.5 % of J: the mirror at 10 uA
+       leads it, and each faster or larger mirror broke the loop's
+       settling. The row stays open.
+     - offset (20 seeds); sweeps/offset_contributions.tcl, in
+       doc/transconductor.rst
+   * - T2
+     - Headroom -80 mV at ff_hot, 1.62 V and -116 mV at fs, 1.62 V. The
+       follower's VSG spreads 0.20 to 0.31 V against about 0.12 V of room.
+     - high
+     - The mixer's common mode comes from the transconductor's vcm port,
+       made from replicas of the follower and the sense diode, so the
+       followers' sources sit 0.4 V above the sense diode's VGS. Every
+       term keeps 84 mV or more in the stack bench, and the headroom row
+       gives 72.8 mV at worst.
+     - headroom at both supplies; stack bench; `make crossings`
+   * - T3
+     - The current into the cell moves 0.64 uA (2.1 % of full scale) in
+       the last 4 ns of p1b, because MIA sits at the edge of saturation.
+     - high
+     - The loop device keeps 0.19 V or more above its VDSAT, so the loop
+       holds its current, and the sinks are cascoded. input_drift_pct is
+       0.099, 0.179 and 0.136 % at tt, ss_cold and ff_hot, against a
+       0.1 % target.
+     - pattern (input_drift_pct, error_pct)
+   * - T4
+     - A fixed 0.2 V drive gives 27.5 uA at ss_cold and 34 uA at ff_hot,
+       so the 2J rows see 1.83J at ss_cold.
+     - medium
+     - Each bench trims its drive from the transconductor's own Gm in its
+       first 290 ns and prints the drive and the sampled input: 29.94 to
+       30.01 uA at 2J, 14.97 to 14.99 uA at J.
+     - pattern, thd, headroom, transmission (drive_mv, input_ua)
+   * - T5
+     - A 3J step gives +1.85 % at ff_hot while the README claims 4J for
+       the composite.
+     - low
+     - The cell alone prints 3J and 4J figures from its transmission
+       record (-1.05 % and -1.70 % at ff_hot), and the datasheet and
+       README state the macro's range from the stack bench (2.9J at
+       ss_cold).
+     - cell_transmission (error_pct_3j, error_pct_4j); stack (range_j)
+   * - C1
+     - A stored NMOS gate holds only about 70 fF of gate capacitance, so
+       1 fF of coupling moves its current by about 1 %; sampled noise 38
+       to 52 nA a step.
+     - high
+     - A 150 fF MIM capacitor on each stored NMOS gate, sized from the
+       fine phase's settling at ss_cold. The sampled noise is 26.6 to
+       38.8 nA a step.
+     - model bench (noise_a_rms); pattern; cell_transmission
+
 Distortion split at ss_cold
 ---------------------------
 

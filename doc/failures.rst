@@ -467,3 +467,116 @@ both benches (clean-clone run, power and sleep gave no value). phase_inv
 is a subcircuit of the project's own, so the kit's inv_1 comes in once. The
 cell transmission bench includes the phase buffer's netlist itself and
 now includes spice/phase_inv.spice beside it.
+
+Bias diode at L = 20 um aborted at -40 C
+----------------------------------------
+The kit's nfet bin that holds L = 20 um has a negative Pclm at -40 C, so
+the operating point of the bias block stopped on "Pclm not positive" at
+ss_cold. The device M6 of the bias block is now 19 um long, inside the
+next bin, and the planted start-up fault was re-cut for it.
+
+Hold capacitors on the stored NMOS gates
+----------------------------------------
+A stored NMOS gate held only about 70 fF of its own gate capacitance, so
+1 fF of coupling moved its current by about 1 %. Each stored NMOS gate now
+has a MIM capacitor to vss, as the PMOS gates have. 200 fF took the fine
+composite's time constant at ss_cold to 1.6 ns and left 0.16 % of a step
+at the end of p1b; 150 fF gives 1.4 ns and 6.9 time constants in the
+12.4 ns of p1b, inside 0.1 %.
+
+NMOS shunt at the follower's source
+-----------------------------------
+The first transconductor of the new design put an NMOS shunt on the
+follower's source node, with its drain there and its current folded to
+the output. The source node then had a high impedance and the local loop
+oscillated. A Miller capacitor stopped the oscillation but made the loop
+slew-limited: after a 4J step the output was still 1 uA off 44 ns later.
+The loop device was put back as a PMOS whose source is the node, which
+keeps that node at low impedance, and its drain was folded instead.
+
+Wide follower oscillated in the folded design
+---------------------------------------------
+With the loop device draining into the fold node and the follower at
+W/L 80/2 for its matching, the local loop held a limit cycle near 80 MHz
+at tt, with ga swinging 0.3 V and the common-mode current by plus or
+minus 10 uA through every phase (transmission -6.9 %, pattern 8.4 % at
+tt). The follower in moderate inversion loaded the source node and the
+sense node. It is now W/L 160/1 in weak inversion, and the loop device is
+W/L 480/0.35, whose gate-source capacitance is the loop's compensation.
+A 50 mV step then settles to 0.1 % in 29 ns.
+
+Long sense mirror for offset
+----------------------------
+The mirror that sets the follower current (MXA, MNA) leads the offset.
+At W/L 4/8 (nfet_01v8) its share fell to 1.3 % of J three sigma, but the
+sense node's pole fell under the loop's crossover and the loop rang for
+more than 80 ns. At 2/8 and with capacitors from ga to sa of 1 and 2 pF
+the settling stayed over 60 ns. The mirror is W/L 8/2 at 10 uA.
+
+Loop device body on its source
+------------------------------
+With the loop device's n-well on its source, so that ga follows sa
+through the gate-body capacitance, a 2J step at tt still rang after
+80 ns. The body is back on vdd.
+
+Follower current of 5 uA slewed at ss_cold
+-----------------------------------------
+At 5 uA in the follower and gain stage, ga rose at the 5 uA of its load
+after a large step, and the macro's pattern error was 4.97 % at ss_cold
+with 8.2 % of input drift, against 0.85 % at tt. At 10 uA, with the
+mirror at W/L 8/2, it is 0.66 % at ss_cold and the drift 0.63 %; the
+mirror's offset rises with its current (transconductor alone, 20 seeds:
+6.9 % at 5 uA, 8.5 % at 10 uA).
+
+Fixed mixer common mode
+-----------------------
+With the mixer at a fixed 0.45 V, the standard-Vt sense diode put xa at
+0.63 V at ff_hot, 1.62 V, where the follower's source sat at 0.67 V on
+its low side, and the follower lost saturation (-55 mV at ff, 105 C,
+1.62 V and -44 mV at fs, 27 C, 1.62 V in the stack bench; -37.6 mV in the
+headroom row at ff_hot). Moving the common mode would have taken the
+tails at ss_cold out of saturation, because the follower's VSG spreads
+from 0.34 to 0.79 V over the corners. The transconductor now gives the
+mixer its common mode vcm from replicas of the sense diode and the
+follower, which puts the followers' sources 0.4 V above a sense diode's
+VGS at every corner.
+
+Slow wake of the large current sources
+--------------------------------------
+With the PMOS source diode at 5 uA, its gate node carries about 25 pF of
+tails, output sources and loads, and the transconductor gave no current
+until 1.5 us after en (wake error -17.4 % at tt). The diode now runs at
+20 uA. At ss_cold the output's common mode then stayed 37 uA off until
+2.4 us (wake error 28 %): the cmfb's 1.25 uA tail slewed the gates of
+cmfb sinks of W/L 80/5.5. The sinks now have 240 um2 of gate (W/L
+60/4) against 440 um2, and the wake error is 0.02 % at tt and ss_cold.
+
+Folded output over the power row
+--------------------------------
+The first cut of the new transconductor drained the loop device into a
+fold node held by NMOS sinks, with an NMOS cascode to the cell and a
+cascoded 50 uA PMOS source beside it. Every margin held (104 mV or more in
+the stack bench over the crossings), but the output source and the fold
+sinks drew about 100 uA more, and the macro drew 1.10 mW at tt (power
+bench with the window moved past the wake) against the 1 mW row. The loop
+device now drives the cell directly. With vcm it keeps 0.19 V or more, and
+the loop's gain raises its output resistance, so only the sinks need a
+cascode.
+
+PMOS cascode on the loop device
+-------------------------------
+A cascode between the loop device and the cell, with its gate on a diode
+hung from the source node and a 2 uA sink, left the loop device at -3 mV
+and the sink at -74 mV at ss, -40 C, 1.62 V: the diode's VSG of 0.9 V
+there leaves no room under it. It was taken out.
+
+Drive search at the operating point
+-----------------------------------
+With the servo acting at the operating point, gmin and source stepping
+both failed for the pattern bench at tt once the loop device drove the
+cell, and the fallback found 45 uA at the clamp's largest drive. The same
+macro converged at a fixed drive. A servo gated by p1b during the first
+periods, with the cell sampling, ended 4 to 10 % short of its target.
+The servo now runs for the first 290 ns of the transient with the
+sequencer held and the outputs at vq through 500 Ohm, and the sampled
+input is within 0.15 % of 2J at tt, ss_cold and ff_hot.

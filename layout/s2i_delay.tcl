@@ -23,6 +23,9 @@ set row_margin 100
 set element_gap 120
 set port_order {iinp iinn ioutp ioutn vddc vq vss p1 p1_b p1a p1a_b p1b p1b_b p2 p2_b p2a p2a_b p2b p2b_b dump dump_b}
 
+# Side of a stored NMOS gate's hold capacitor in um, as in the schematic
+set hold_size 8.4
+
 proc rect {layer x1 y1 x2 y2} {
     box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
     paint $layer
@@ -81,22 +84,26 @@ proc device_cell {model width length gate} {
     return $cells($key)
 }
 
-set mim_cell {}
-proc mim_def {} {
-    global mim_cell
-    if {$mim_cell ne {}} {
-        return $mim_cell
+# MIM capacitors from the kit generator, one cell per size
+array set mim_cells {}
+proc mim_def {size} {
+    global mim_cells
+    if {[info exists mim_cells($size)]} {
+        return $mim_cells($size)
     }
     set before [cellname list allcells]
     load scratch
     box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 [scratch_name] w 7 l 7
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 [scratch_name] w $size l $size
     foreach cell [cellname list allcells] {
         if {[lsearch -exact $before $cell] < 0 && [string match sky130_fd_pr__cap_mim_m3_1_* $cell]} {
-            set mim_cell $cell
+            set mim_cells($size) $cell
         }
     }
-    return $mim_cell
+    if {![info exists mim_cells($size)]} {
+        error "no new cell for a $size um MIM"
+    }
+    return $mim_cells($size)
 }
 
 # Elements of a row
@@ -137,10 +144,19 @@ proc tap {kind net direction} {
     dict create kind $kind half 41 terminals [list [list $net 0 0 $direction]] low -116 high 116
 }
 
-proc mim {top bottom} {
-    dict create kind mim cell [mim_def] half 1036 \
-        terminals [list [list $top -300 -1280 down] [list $bottom 300 -1280 down]] \
-        low -1330 high 740
+# The terminals leave on the side of the row's stubs, below the plate in a
+# PMOS row and above it in an NMOS row. A MIM larger than 7 um is moved
+# away from that side by its extra size, so that the plate's edge and the
+# terminal vias stay where the 7 um cell has them.
+proc mim {top bottom {size 7} {direction down}} {
+    set rise [expr {round(($size - 7) * 100)}]
+    set sign [expr {$direction eq "up" ? 1 : -1}]
+    set far [expr {740 + 2 * $rise}]
+    dict create kind mim cell [mim_def $size] half [expr {1036 + $rise}] \
+        shift [expr {-$sign * $rise}] sign $sign \
+        terminals [list [list $top -300 [expr {$sign * 1280}] $direction] \
+            [list $bottom 300 [expr {$sign * 1280}] $direction]] \
+        low [expr {$sign > 0 ? -$far : -1330}] high [expr {$sign > 0 ? 1330 : $far}]
 }
 
 # Memory rows
@@ -190,6 +206,13 @@ proc memory_rows {memory coarse fine} {
         append_items nrow [tap ptap vss down]
     }
 
+    # Hold capacitors of the stored NMOS gates at the end of the switch row
+    foreach side {p n} {
+        foreach kind {c f} {
+            append_items nrow [mim g${kind}n$m$side vss $::hold_size up]
+        }
+    }
+
     # Stored-gate capacitors beside the PMOS array
     foreach side {p n} {
         foreach kind {c f} {
@@ -232,7 +255,7 @@ proc dump_rows {} {
 }
 
 # Rows from the bottom: memory A, memory B, dump
-# Every PMOS row carries its memory's MIMs beside the array.
+# Every memory row carries its memory's MIMs at its end.
 set rows {}
 lassign [memory_rows A p1a p1b] nrow prow
 lappend rows [dict create elements $nrow well 0] [dict create elements $prow well 1]
@@ -342,8 +365,14 @@ for {set r 0} {$r < $row_count} {incr r} {
         set x [dict get $element x]
         set kind [dict get $element kind]
         switch $kind {
-            mos - mim {
+            mos {
                 box values $x $ry $x $ry
+                getcell [dict get $element cell] child 0 0
+                incr placed_count
+            }
+            mim {
+                set my [expr {$ry + [dict get $element shift]}]
+                box values $x $my $x $my
                 getcell [dict get $element cell] child 0 0
                 incr placed_count
             }
@@ -383,23 +412,24 @@ for {set r 0} {$r < $row_count} {incr r} {
             }
         }
 
-        # Capacitor terminals down to met1
-        # The top plate's via3 sits 1.3 um below the plate, because the kit
+        # Capacitor terminals to met1
+        # The top plate's via3 sits 1.3 um beyond the plate, because the kit
         # keeps unrelated met3 1.2 um from a bottom plate and 1.34 um from capm.
         if {$kind eq "mim"} {
+            set sign [dict get $element sign]
             foreach {dx top} {-300 1 300 0} {
                 set cx [expr {$x + $dx}]
                 if {$top} {
-                    rect metal4 [expr {$cx - 40}] [expr {$ry - 600}] [expr {$cx + 40}] [expr {$ry - 1080}]
-                    square via3 $cx [expr {$ry - 1040}] 64
-                    rect metal3 [expr {$cx - 40}] [expr {$ry - 1000}] [expr {$cx + 40}] [expr {$ry - 1200}]
+                    rect metal4 [expr {$cx - 40}] [expr {$ry + $sign * 600}] [expr {$cx + 40}] [expr {$ry + $sign * 1080}]
+                    square via3 $cx [expr {$ry + $sign * 1040}] 64
+                    rect metal3 [expr {$cx - 40}] [expr {$ry + $sign * 1000}] [expr {$cx + 40}] [expr {$ry + $sign * 1200}]
                 } else {
-                    rect metal3 [expr {$cx - 40}] [expr {$ry - 700}] [expr {$cx + 40}] [expr {$ry - 1200}]
+                    rect metal3 [expr {$cx - 40}] [expr {$ry + $sign * 700}] [expr {$cx + 40}] [expr {$ry + $sign * 1200}]
                 }
-                square via2 $cx [expr {$ry - 1160}] $via2_size
-                rect metal2 [expr {$cx - 32}] [expr {$ry - 1120}] [expr {$cx + 32}] [expr {$ry - 1312}]
-                square via1 $cx [expr {$ry - 1280}] $via1_size
-                square metal1 $cx [expr {$ry - 1280}] $pad
+                square via2 $cx [expr {$ry + $sign * 1160}] $via2_size
+                rect metal2 [expr {$cx - 32}] [expr {$ry + $sign * 1120}] [expr {$cx + 32}] [expr {$ry + $sign * 1312}]
+                square via1 $cx [expr {$ry + $sign * 1280}] $via1_size
+                square metal1 $cx [expr {$ry + $sign * 1280}] $pad
             }
         }
     }

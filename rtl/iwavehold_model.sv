@@ -14,7 +14,7 @@ module iwavehold_model (
     // (ioutp = +i, ioutn = -i). The defaults are the block fits at tt
     // (extracted delay cell); every one can be set at run time as +NAME=VALUE.
 
-    // Transconductor, at 0.35 V input common mode
+    // Transconductor, at the common mode of its own reference vcm
     real gm_s              = 76.04e-6;    // A/V, signal current per volt of vinp - vinn
     real gm_offset_a       = 0.0;         // A, signal current at zero input
     real gm_a2_per_a       = -1.2e-8;     // 1/A, i = x + a2 x^2 + a3 x^3 with x = gm_s (vinp - vinn)

@@ -7,11 +7,13 @@ foreach part {waves samples spectrum metrics alive} {
 }
 
 proc usage {} {
-    return "usage: tclsh scripts/measure.tcl pattern|transmission|thd|offset|wake|alive|asleep|power_on FILE ?-option value ...?"
+    return "usage: tclsh scripts/measure.tcl pattern|transmission|thd|offset|wake|headroom|alive|asleep|power_on FILE ?-option value ...?"
 }
 
+set figure_suffix ""
+
 proc figure {name value} {
-    puts [format "%s = %.6g" $name $value]
+    puts [format "%s%s = %.6g" $name $::figure_suffix $value]
 }
 
 proc progress {message} {
@@ -22,9 +24,9 @@ proc progress {message} {
 proc parse_options {arguments} {
     set options [dict create \
         phase p1b outp ioutp outn ioutn inp iinp inn iinn en en ready ready \
-        fullscale 30e-6 j 15e-6 threshold {} warmup 0 before 0.2e-9 \
+        fullscale 30e-6 j 15e-6 threshold {} warmup 0 before 0.2e-9 drift_from 4e-9 \
         count 32 bin 3 plus {} minus {} tolerance 1e-9 rail 0.8 reference 0.3 \
-        phases {p1 p1a p1b p2 p2a p2b dump hold} settle 100e-9]
+        phases {p1 p1a p1b p2 p2a p2b dump hold} settle 100e-9 suffix {} from {} to {}]
     if {[llength $arguments] % 2 != 0} {
         error "options come in pairs: $arguments"
     }
@@ -35,7 +37,7 @@ proc parse_options {arguments} {
         }
         dict set options $name $value
     }
-    foreach name {fullscale j warmup before count bin tolerance rail reference settle} {
+    foreach name {fullscale j warmup before drift_from count bin tolerance rail reference settle} {
         if {![string is double -strict [dict get $options $name]]} {
             error "option -$name needs a number, not '[dict get $options $name]'"
         }
@@ -70,6 +72,24 @@ proc phase_samples {waves options} {
     set phase [waves::column $waves [dict get $options phase]]
     set threshold [threshold_of [dict get $options phase] $phase [dict get $options threshold]]
     set edges [samples::crossings $times $phase $threshold falling]
+    foreach bound {from to} {
+        set value [dict get $options $bound]
+        if {$value ne "" && ![string is double -strict $value]} {
+            error "option -$bound needs a time, not '$value'"
+        }
+    }
+    set from [dict get $options from]
+    set to [dict get $options to]
+    if {$from ne "" || $to ne ""} {
+        set kept {}
+        foreach edge $edges {
+            if {($from eq "" || $edge >= $from) && ($to eq "" || $edge <= $to)} {
+                lappend kept $edge
+            }
+        }
+        progress "[llength $kept] of [llength $edges] falling edges between [expr {$from eq {} ? {the start} : $from}] and [expr {$to eq {} ? {the end} : $to}] s"
+        set edges $kept
+    }
     set warmup [dict get $options warmup]
     if {[llength $edges] <= $warmup} {
         error "[llength $edges] falling edges of [dict get $options phase], none after $warmup warm-up periods"
@@ -86,9 +106,27 @@ proc phase_samples {waves options} {
     return [list $edges $inputs $outputs]
 }
 
+# Input amplitude in uA from the differential input samples
+proc input_figure {inputs} {
+    figure input_ua [expr {1e6 * [metrics::peak $inputs]}]
+}
+
+# Pattern error, input amplitude and the input's drift before each sample
+# The drift is the change of the input from -drift_from to -before.
 proc measure_pattern {waves options} {
     lassign [phase_samples $waves $options] edges inputs outputs
     figure error_pct [metrics::pattern_error $inputs $outputs [dict get $options fullscale]]
+    input_figure $inputs
+
+    set early [dict get $options drift_from]
+    if {$early <= [dict get $options before]} {
+        error "option -drift_from $early must be earlier than -before [dict get $options before]"
+    }
+    set times [waves::column $waves time]
+    set settled [samples::differential $times \
+        [waves::column $waves [dict get $options inp]] \
+        [waves::column $waves [dict get $options inn]] $edges $early]
+    figure input_drift_pct [metrics::drift_pct $settled $inputs [dict get $options fullscale]]
 }
 
 # Take the +J sample before the sign change and the -J sample at the end
@@ -128,6 +166,8 @@ proc measure_transmission {waves options} {
     set output_plus [lindex $outputs [expr {$plus + 1}]]
     set output_minus [lindex $outputs [expr {$minus + 1}]]
     progress "input samples $plus and $minus, output samples [expr {$plus + 1}] and [expr {$minus + 1}]"
+    figure input_plus_ua [expr {1e6 * $input_plus}]
+    figure input_minus_ua [expr {1e6 * $input_minus}]
     figure gain [metrics::gain $input_plus $input_minus $output_plus $output_minus]
     figure error_pct [metrics::transmission_error $input_plus $input_minus $output_plus $output_minus]
 }
@@ -140,6 +180,7 @@ proc measure_thd {waves options} {
     }
     figure thd_db [spectrum::thd_db [lrange $outputs 0 [expr {$count - 1}]] [dict get $options bin]]
     figure gm_thd_db [spectrum::thd_db [lrange $inputs 0 [expr {$count - 1}]] [dict get $options bin]]
+    input_figure [lrange $inputs 0 [expr {$count - 1}]]
 }
 
 proc measure_offset {waves options} {
@@ -190,6 +231,12 @@ proc measure_wake {waves options} {
     set final [expr {([lindex $outputs end] + [lindex $outputs end-1] + [lindex $outputs end-2]) / 3.0}]
     progress "ready sample $index at [lindex $edges $index] s, final value $final A"
     figure error_pct [metrics::final_error [lindex $outputs $index] $final]
+}
+
+# Input amplitude of a deck that prints its own margins
+proc measure_headroom {waves options} {
+    lassign [phase_samples $waves $options] edges inputs outputs
+    input_figure $inputs
 }
 
 # Only the alive check, for decks that print their own figures
@@ -280,10 +327,15 @@ proc main {arguments} {
         error [usage]
     }
     set arguments [lassign $arguments kind path]
-    if {$kind ni {pattern transmission thd offset wake alive asleep power_on}} {
+    if {$kind ni {pattern transmission thd offset wake headroom alive asleep power_on}} {
         error "unknown kind $kind; [usage]"
     }
     set options [parse_options $arguments]
+    set suffix [dict get $options suffix]
+    if {![regexp {^[a-z0-9_]*$} $suffix]} {
+        error "option -suffix takes lower-case letters, digits and underscores, not '$suffix'"
+    }
+    set ::figure_suffix $suffix
     progress "$kind from $path"
     set waves [waves::read $path]
     progress "[dict get $waves rows] rows of [join [dict get $waves names] { }]"

@@ -21,6 +21,38 @@ proc metrics::pattern_error {inputs outputs full_scale} {
     return [expr {100.0 * $worst / $full_scale}]
 }
 
+# Largest magnitude of a list of samples
+proc metrics::peak {values} {
+    if {[llength $values] == 0} {
+        error "metrics: no samples to take a peak from"
+    }
+    set peak 0.0
+    foreach value $values {
+        if {abs($value) > $peak} {
+            set peak [expr {abs($value)}]
+        }
+    }
+    return $peak
+}
+
+# Worst change from early to late samples in percent of full scale
+proc metrics::drift_pct {early late full_scale} {
+    if {$full_scale <= 0} {
+        error "metrics: full scale must be positive, not $full_scale"
+    }
+    if {[llength $early] == 0 || [llength $early] != [llength $late]} {
+        error "metrics: [llength $early] early against [llength $late] late samples"
+    }
+    set worst 0.0
+    foreach first $early last $late {
+        set change [expr {abs($last - $first)}]
+        if {$change > $worst} {
+            set worst $change
+        }
+    }
+    return [expr {100.0 * $worst / $full_scale}]
+}
+
 # Gain from a +J and a -J pair
 proc metrics::gain {input_plus input_minus output_plus output_minus} {
     set step [expr {double($input_plus) - $input_minus}]

@@ -11,7 +11,7 @@
 * (transconductor to cell 100 um, rail and reference 250 um, phase bus
 * 150 um to the cell and 150 um on to the next stage).
 
-.subckt iwavehold_analog vdd vss vinp vinn gmp gmn iinp iinn cm_out cm_ctl ioutp ioutn vddc vq en
+.subckt iwavehold_analog vdd vss vinp vinn gmp gmn iinp iinn cm_out cm_ctl ioutp ioutn vddc vq vcm en
 + r_p1 r_p1a r_p1b r_p2 r_p2a r_p2b r_dump r_hold
 + p1 p1_b p1a p1a_b p1b p1b_b p2 p2_b p2a p2a_b p2b p2b_b dump dump_b hold hold_b
 
@@ -20,7 +20,7 @@ xbias vdd vss en ib_gm ib_cm ib_reg ij bias
 xreg vdd vss vddc vq ib_reg ij en rail_regulator
 
 * input transconductor and common-mode loop
-xgm vdd vss vinp vinn gmp gmn cm_ctl ib_gm en transconductor
+xgm vdd vss vinp vinn gmp gmn cm_ctl ib_gm en vcm transconductor
 xcm vdd vss iinp iinn vq cm_out ib_cm en hold hold_b cmfb
 
 * delay cell
@@ -40,6 +40,7 @@ cw_ioutp ioutp vss 20f
 cw_ioutn ioutn vss 20f
 cw_vddc vddc vss 50f
 cw_vq vq vss 50f
+cw_vcm vcm vss 20f
 cw_cm cm_ctl vss 10f
 cw_p1 p1 vss 60f
 cw_p1_b p1_b vss 60f

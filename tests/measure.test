@@ -67,6 +67,28 @@ test measure-2.1 {transmission gain and error} -body {
     list [figure_of $figures gain] [figure_of $figures error_pct]
 } -result {0.9980 -0.2000}
 
+test measure-2.3 {a suffix renames every figure of the run} -body {
+    set figures [synthetic::measure transmission [record_path transmission.txt] -suffix _3j]
+    list [lsort [dict keys $figures]] [figure_of $figures error_pct_3j]
+} -match glob -result {*error_pct_3j* -0.2000}
+
+test measure-2.4 {a suffix with other characters fails} -body {
+    run_failing transmission [record_path transmission.txt] -suffix 3J
+} -result {1 {measure: option -suffix takes lower-case letters, digits and underscores, not '3J'}}
+
+test measure-2.5 {a time window keeps only its own edges} -body {
+    set path [synthetic::record [record_path transmission_window.txt] \
+        [concat $inputs [lmap x $inputs {expr {3 * $x}}]] \
+        [concat $outputs [lmap x $outputs {expr {3.03 * $x}}]]]
+    set early [synthetic::measure transmission $path -to 1.0e-6]
+    set late [synthetic::measure transmission $path -from 1.0e-6 -suffix _3j]
+    list [figure_of $early error_pct] [figure_of $late error_pct_3j 2]
+} -result {-0.2000 0.80}
+
+test measure-2.6 {a window that is not a time fails} -body {
+    run_failing transmission [record_path transmission.txt] -from soon
+} -result {1 {measure: option -from needs a time, not 'soon'}}
+
 test measure-2.2 {a record without a sign change fails} -body {
     set path [synthetic::record [record_path transmission_flat.txt] [lrepeat 6 15e-6] [lrepeat 6 15e-6]]
     run_failing transmission $path
@@ -118,6 +140,99 @@ test measure-5.2 {a ready that never rises fails} -body {
     set path [synthetic::record [record_path wake_stuck.txt] $inputs $outputs 5e-9 10e-6]
     run_failing wake $path
 } -result {1 {measure: ready never rises above zero, so it has no high level}}
+
+# Input amplitude, the largest differential input sample of either sign
+test measure-7.1 {pattern input amplitude is the largest sample, early or late, either sign} -body {
+    set early [lreplace $levels 0 0 -30.6e-6]
+    set early [lreplace $early end end 29.4e-6]
+    set late [lreplace $levels 0 0 -29.4e-6]
+    set late [lreplace $late end end 30.6e-6]
+    list [figure_of [synthetic::measure pattern [synthetic::record [record_path input_early.txt] $early $early]] input_ua] \
+         [figure_of [synthetic::measure pattern [synthetic::record [record_path input_late.txt] $late $late]] input_ua]
+} -result {30.6000 30.6000}
+
+test measure-7.2 {transmission prints the +J and the -J input sample} -body {
+    set inputs [concat [lrepeat 5 15.3e-6] [lrepeat 5 -14.7e-6]]
+    set figures [synthetic::measure transmission [synthetic::record [record_path transmission_inputs.txt] $inputs $inputs]]
+    list [figure_of $figures input_plus_ua] [figure_of $figures input_minus_ua]
+} -result {15.3000 -14.7000}
+
+test measure-7.3 {thd input amplitude comes from the samples it analyses} -body {
+    figure_of [synthetic::measure thd [record_path thd.txt] -warmup 2] input_ua
+} -result 30.0000
+
+test measure-7.4 {headroom input amplitude, either sign, after the warm-up} -body {
+    set held [concat [list 45e-6] [lrepeat 4 30.3e-6] [lrepeat 4 -29.7e-6]]
+    set reversed [concat [list 45e-6] [lrepeat 4 29.7e-6] [lrepeat 4 -30.3e-6]]
+    list [figure_of [synthetic::measure headroom [synthetic::record [record_path headroom.txt] $held $held] -warmup 1] input_ua] \
+         [figure_of [synthetic::measure headroom [synthetic::record [record_path headroom_reversed.txt] $reversed $reversed] -warmup 1] input_ua]
+} -result {30.3000 30.3000}
+
+test measure-7.5 {headroom keeps the alive check} -body {
+    set synthetic::rail 0.02
+    set path [synthetic::record [record_path headroom_no_rail.txt] [lrepeat 6 30e-6] [lrepeat 6 30e-6]]
+    set synthetic::rail 1.2
+    run_failing headroom $path
+} -result {1 {measure: composite rail is dead: vddc averages 0.020 V at the end of the record, under 0.80 V}}
+
+test measure-7.6 {headroom without an input column fails} -body {
+    set path [synthetic::write [record_path headroom_no_input.txt] {time v(p1b) v(vddc) v(vq)} \
+        {{0 0 1.2 0.6} {50e-9 1.8 1.2 0.6} {50.1e-9 0 1.2 0.6} {100e-9 0 1.2 0.6}}]
+    run_failing headroom $path
+} -match glob -result {1 {measure: waves: no column iinp in *}}
+
+test measure-7.7 {headroom on a garbled file fails} -body {
+    set path [record_path headroom_garbled.txt]
+    set channel [open $path w]
+    puts $channel " time v(p1b)\n 0 0\n 1e-9 1.8e\n"
+    close $channel
+    run_failing headroom $path
+} -match glob -result {1 {measure: waves: * is not a number}}
+
+# Input drift while p1b is high, from 4 ns to 0.2 ns before its fall
+proc drifts_with {changes} {
+    set drifts [lrepeat 10 0.0]
+    foreach {index change} $changes {
+        lset drifts $index $change
+    }
+    return $drifts
+}
+
+test measure-8.1 {input drift is the differential change in percent of full scale} -body {
+    set path [synthetic::drift_record [record_path drift.txt] $levels [drifts_with {5 0.6e-6}]]
+    figure_of [synthetic::measure pattern $path] input_drift_pct
+} -result 2.0000
+
+test measure-8.2 {input drift is the worst of either sign, early or late} -body {
+    set early [synthetic::drift_record [record_path drift_early.txt] $levels [drifts_with {4 -0.6e-6 7 0.3e-6}]]
+    set late [synthetic::drift_record [record_path drift_late.txt] $levels [drifts_with {4 0.3e-6 7 -0.6e-6}]]
+    list [figure_of [synthetic::measure pattern $early] input_drift_pct] \
+         [figure_of [synthetic::measure pattern $late] input_drift_pct]
+} -result {2.0000 2.0000}
+
+test measure-8.3 {input drift outside the window is not counted} -body {
+    set path [synthetic::drift_record [record_path drift_window.txt] $levels [drifts_with {5 0.6e-6}]]
+    list [figure_of [synthetic::measure pattern $path -drift_from 1e-9] input_drift_pct] \
+         [figure_of [synthetic::measure pattern $path -before 5e-9 -drift_from 8e-9] input_drift_pct]
+} -result {0.4211 0.0000}
+
+test measure-8.4 {input drift in a warm-up period is skipped} -body {
+    set path [synthetic::drift_record [record_path drift_warmup.txt] $levels [drifts_with {1 3e-6}]]
+    list [figure_of [synthetic::measure pattern $path] input_drift_pct] \
+         [figure_of [synthetic::measure pattern $path -warmup 2] input_drift_pct]
+} -result {10.0000 0.0000}
+
+test measure-8.5 {a drift window that starts before the record fails} -body {
+    run_failing pattern [record_path drift.txt] -drift_from 60e-9
+} -match glob -result {1 {measure: samples: time * is outside the record*}}
+
+test measure-8.6 {a drift window that ends before it starts fails} -body {
+    run_failing pattern [record_path drift.txt] -drift_from 0.1e-9
+} -result {1 {measure: option -drift_from 0.1e-9 must be earlier than -before 0.2e-9}}
+
+test measure-8.7 {a non-numeric drift window fails} -body {
+    run_failing pattern [record_path drift.txt] -drift_from soon
+} -result {1 {measure: option -drift_from needs a number, not 'soon'}}
 
 # Bad input
 test measure-6.1 {a missing file fails with its name} -body {

@@ -65,4 +65,27 @@ test metrics-3.3 {a zero final value fails} -body {
     metrics::final_error 1e-6 0
 } -returnCodes error -result {metrics: final value is zero}
 
+test metrics-5.1 {the peak is the largest magnitude, first or last, either sign} -body {
+    list [rounded [expr {1e6 * [metrics::peak {-30.6e-6 10e-6 29.4e-6}]}]] \
+         [rounded [expr {1e6 * [metrics::peak {-29.4e-6 10e-6 30.6e-6}]}]]
+} -result {30.6000 30.6000}
+
+test metrics-5.2 {no samples give no peak} -body {
+    metrics::peak {}
+} -returnCodes error -result {metrics: no samples to take a peak from}
+
+test metrics-6.1 {drift is the worst change from early to late, either sign} -body {
+    set early {1e-6 2e-6 3e-6}
+    list [rounded [metrics::drift_pct $early {1.3e-6 1.4e-6 3e-6} 30e-6]] \
+         [rounded [metrics::drift_pct $early {1.6e-6 2.3e-6 3e-6} 30e-6]]
+} -result {2.0000 2.0000}
+
+test metrics-6.2 {drift needs one late sample for each early one} -body {
+    metrics::drift_pct {1e-6 2e-6} {1e-6} 30e-6
+} -returnCodes error -result {metrics: 2 early against 1 late samples}
+
+test metrics-6.3 {drift needs a positive full scale} -body {
+    metrics::drift_pct {1e-6} {1e-6} 0
+} -returnCodes error -result {metrics: full scale must be positive, not 0}
+
 cleanupTests

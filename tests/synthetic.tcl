@@ -119,6 +119,42 @@ proc synthetic::record {path inputs outputs {en_time {}} {ready_time {}}} {
     return [write $path $names $rows]
 }
 
+# Build a record whose input moves by a drift while the phase is high
+# Period k holds inputs(k) from 1 ns and moves linearly to inputs(k) +
+# drifts(k) between 4 ns and 0.2 ns before the phase's falling crossing.
+# The output stays at zero.
+proc synthetic::drift_record {path inputs drifts} {
+    variable rail
+    variable reference
+    variable period
+    variable fall_offset
+    variable high_time
+    variable edge
+    set points {}
+    set previous [lindex $inputs 0]
+    for {set k 0} {$k < [llength $inputs]} {incr k} {
+        set base [expr {$k * $period}]
+        set level [lindex $inputs $k]
+        set moved [expr {$level + [lindex $drifts $k]}]
+        set fall [fall_time $k]
+        lappend points [list $base $previous] [list [expr {$base + 1e-9}] $level] \
+            [list [expr {$base + $fall_offset - $high_time}] $level] \
+            [list [expr {$base + $fall_offset - $high_time + $edge}] $level] \
+            [list [expr {$fall - 4e-9}] $level] [list [expr {$fall - 0.2e-9}] $moved] \
+            [list [expr {$base + $fall_offset}] $moved] [list [expr {$base + $fall_offset + $edge}] $moved]
+        set previous $moved
+    }
+    lappend points [list [expr {[llength $inputs] * $period}] $previous]
+
+    set names {time v(p1b) i(viinp) i(viinn) i(vioutp) i(vioutn) v(vddc) v(vq)}
+    set rows {}
+    foreach point $points {
+        lassign $point t x
+        lappend rows [list $t [phase_at $t] [expr {15e-6 + $x}] [expr {15e-6 - $x}] 15e-6 15e-6 $rail $reference]
+    }
+    return [write $path $names $rows]
+}
+
 # Run the measurement command and collect its figures
 proc synthetic::measure {args} {
     set output [exec [info nameofexecutable] $::synthetic::measure_script {*}$args]

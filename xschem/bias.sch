@@ -119,7 +119,7 @@ C {devices/lab_pin.sym} 320 330 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 300 0 1 {name=l23 sig_type=std_logic lab=vss}
 T {start-up kick into pg} 240 360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 300 0 0 {name=M6
-L=20
+L=19
 W=0.42
 nf=1
 mult=1
@@ -136,7 +136,7 @@ C {devices/lab_pin.sym} 720 330 0 1 {name=l24 sig_type=std_logic lab=st}
 C {devices/lab_pin.sym} 680 300 0 0 {name=l25 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 720 270 0 1 {name=l26 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 720 300 0 1 {name=l27 sig_type=std_logic lab=vdd}
-T {weak pull-up, well under the core current} 640 360 0 0 0.15 0.15 {}
+T {weak pull-up, well under the core current; the kit's L = 20 um bin has a negative Pclm at -40 C, which stops an operating point} 640 360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 300 0 0 {name=M7
 L=4
 W=2

@@ -37,6 +37,7 @@ proc composite {tag drain ngate pgate} {
     sized pcomp M${tag}P $drain $pgate vddc vddc
     if {$ngate ne $pgate} {
         capacitor C${tag}P cap_mim_m3_1 $pgate vddc W=7 L=7 m=1 "100 fF to vddc: the stored PMOS gate follows vddc, and a MIM stays linear where a MOS capacitor near threshold would not"
+        capacitor C${tag}N cap_mim_m3_1 $ngate vss W=8.4 L=8.4 m=1 "about 150 fF to vss, the most that settling allows: tau = C/gm of the fine NMOS gate at ss_cold goes from 1.3 to 1.4 ns (200 fF gives 1.6 ns and leaves 0.16 %), and 6.9 tau for 0.1 % must fit in the 12.4 ns of p1b; i^2 = kT gm / tau = kT gm^2 / C, so the NMOS gate's share of the sampled noise falls about 3 times (70 to 220 fF), and 1 fF of coupling moves the stored current 3 times less"
     }
 }
 

@@ -38,5 +38,8 @@ T {ibias} -75 94 0 0 0.2 0.2 {}
 B 5 -102.5 117.5 -97.5 122.5 {name=en dir=in}
 L 4 -100 120 -80 120 {}
 T {en} -75 114 0 0 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=vcm dir=out}
+L 4 80 40 100 40 {}
+T {vcm} 75 34 0 1 0.2 0.2 {}
 T {@symname} -70 -40 0 0 0.3 0.3 {}
 T {@name} -70 165 0 0 0.2 0.2 {}

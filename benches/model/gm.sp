@@ -3,8 +3,8 @@
 * The transconductor with its own bias and the common-mode loop closed.
 * Each output goes into a diode-connected composite of the delay cell's size
 * on the rail of the real regulator, so the outputs sit at the cell's input
-* level. The mixer's differential voltage sweeps at 0.35 V common mode
-* through 1 kOhm a side.
+* level. The mixer's differential voltage sweeps around the transconductor's
+* common-mode reference vcm through 1 kOhm a side.
 
 * supply, 1 ohm source
 vsupply supply 0 {vdd}
@@ -13,7 +13,7 @@ ven en_source 0 {vdd}
 ren en_source en 100
 
 * mixer, swept by vdiff
-vcm mixcm 0 0.35
+vcm_buffer mixcm vcm 0
 vdiff diff 0 0
 emixp mixp mixcm diff 0 0.5
 emixn mixn mixcm diff 0 -0.5
@@ -27,7 +27,7 @@ xreg vdd 0 vddc vq ib_reg ij en rail_regulator
 * transconductor and common-mode loop, never held at DC
 vhold hold 0 0
 vhold_b hold_b 0 {vdd}
-xgm vdd 0 vinp vinn gmp gmn cm_ctl ib_gm en transconductor
+xgm vdd 0 vinp vinn gmp gmn cm_ctl ib_gm en vcm transconductor
 xcm vdd 0 iinp iinn vq cm_ctl ib_cm en hold hold_b cmfb
 
 * test current for the output admittance, zero in the sweep

@@ -5,7 +5,7 @@ module model_tb;
 
     localparam real HALF_PERIOD_NS = 3.125;
     localparam real SAMPLE_PERIOD_NS = 100.0;
-    localparam real COMMON_MODE_V = 0.35;
+    localparam real COMMON_MODE_V = 0.52;   // the transconductor's vcm at tt
 
     logic clk = 1'b0;
     logic sequencer_en = 1'bx;

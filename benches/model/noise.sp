@@ -11,8 +11,8 @@
 .options sparse
 .include ../fixture.spice
 
-vmixp mixp 0 0.35
-vmixn mixn 0 0.35
+vmixp mixp 0 0
+vmixn mixn 0 0
 ven en 0 {vdd}
 
 * bias, with the transconductor and cmfb inputs as their bias diodes

@@ -25,7 +25,7 @@ row
 
 # Start-up
 device   M5  nfet_01v8     pg  st   vss vss W=1 L=1       "start-up kick into pg"
-device   M6  pfet_01v8     st  en_b vdd vdd W=0.42 L=20   "weak pull-up, well under the core current"
+device   M6  pfet_01v8     st  en_b vdd vdd W=0.42 L=19   "weak pull-up, well under the core current; the kit's L = 20 um bin has a negative Pclm at -40 C, which stops an operating point"
 device   M7  nfet_01v8_lvt st  ng   vss vss W=2 L=4       "core current sense, releases start-up"
 device   M8  nfet_01v8     st  en_b vss vss W=0.5 L=0.15  "holds start-up off while disabled"
 row

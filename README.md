@@ -27,8 +27,13 @@ Each memory stores a current on two composites of nfet_01v8_lvt under
 pfet_01v8_lvt: a coarse composite takes the sample, and a fine one then
 captures the coarse error. The NMOS and PMOS gates of a composite are
 stored apart, so the stored current does not follow the composite rail.
-The class AB composite handles plus or minus 4J with J = 15 uA, and full
-scale is plus or minus 2J.
+Full scale is plus or minus 2J with J = 15 uA. The composite alone stays
+within 1.1 % from DC inputs of 3J and 1.7 % of 4J (cell_transmission,
+s2i_delay configuration, 25 December 2026: 3J -0.65, -0.64 and -1.05 %,
+4J -0.63, -0.26 and -1.70 % at tt, ss_cold and ff_hot). The macro's range
+is set by the transconductor's class A loop device, which turns off near
+2.9J at ss_cold, 3.3J at tt and 3.7J at ff_hot (stack bench, crossing
+configuration, 25 December 2026).
 
 ## Results
 
@@ -40,41 +45,39 @@ other blocks are schematics with wire-load estimates between blocks.
 ![s2i_delay layout](doc/plots/s2i_delay_layout.png)
 
 The figures below come from one `signoff run signoff/iwavehold.toml` and
-one `signoff run signoff/s2i_delay.toml`, run by `.ci/run` in a clean
-clone on 24 December 2026 (726 s on 8 cores, exit 0, iwavehold SIGNOFF
-OPEN with 20 of 22 spec items and all four planted faults caught,
-s2i_delay SIGNOFF PASS), over tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot
-(ff, 1.98 V, 105 C). Worst is the worst value over the corners the row
-runs at. The offset row is three sigma of 20 mismatch samples at tt, and
-the headroom row runs at 1.62 and 1.98 V at every corner. The limits are
-the specification's. Note that signoff's own table marks the macro rows
-"on the schematic", because only s2i_delay is drawn; each run's netlist
-(cells.spice) holds the extracted s2i_delay. The pattern row at ff_hot
-stands 0.05 points from its limit, less than the 0.1 points by which
-ngspice's solver and step choices move it (doc/cpu_time.rst).
+one `signoff run signoff/s2i_delay.toml` in the working tree on 25
+December 2026, after the transconductor was redesigned (iwavehold SIGNOFF
+OPEN, with the offset and the model agreement rows open and all four
+planted faults caught; s2i_delay SIGNOFF PASS), over tt, ss_cold (ss,
+1.62 V, -40 C) and ff_hot (ff, 1.98 V, 105 C). Worst is the worst value
+over the corners the row runs at. The offset row is three sigma of 20
+mismatch samples at tt, and the headroom row runs at 1.62 and 1.98 V at
+every corner. The limits are the specification's. Note that signoff's own
+table marks the macro rows "on the schematic", because only s2i_delay is
+drawn; each run's netlist (cells.spice) holds the extracted s2i_delay.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Pattern delayed by one period, worst sample error, typical corner | at most 1 % of full scale | 0.954 % | tt | met |
-| Pattern delayed by one period, worst sample error, every corner | at most 1.5 % of full scale | 1.450 % | ff_hot | met |
-| Transmission error, transconductor output current to macro output current | -1 to 1 % | -0.836 % | ss_cold | met |
-| Transmission error, stretch goal | -0.3 to 0.3 % | -0.836 % | ss_cold | missed (stretch) |
-| THD of the delay path, 2J sine, typical corner | at most -50 dB | -54.2 dB | tt | met |
-| THD of the delay path, 2J sine, every corner | at most -44 dB | -50.4 dB | ss_cold | met |
-| Output offset, three sigma of mismatch, no trim | -5 to 5 % of J | 6.59 % of J | tt | missed (open) |
-| Time from enable to ready | at most 2 us | 1.9967 us | ss_cold | met |
-| Output error against its final DC value when ready rises | -1 to 1 % | 0.527 % | ss_cold | met |
-| Supply power at 1.8 V and 27 C, sequencer included | at most 1 mW | 0.779 mW | tt | met |
+| Pattern delayed by one period, worst sample error, typical corner | at most 1 % of full scale | 0.658 % | tt | met |
+| Pattern delayed by one period, worst sample error, every corner | at most 1.5 % of full scale | 0.782 % | ff_hot | met |
+| Transmission error, transconductor output current to macro output current | -1 to 1 % | -0.755 % | ss_cold | met |
+| Transmission error, stretch goal | -0.3 to 0.3 % | -0.755 % | ss_cold | missed (stretch) |
+| THD of the delay path, 2J sine, typical corner | at most -50 dB | -61.9 dB | tt | met |
+| THD of the delay path, 2J sine, every corner | at most -44 dB | -57.6 dB | ss_cold | met |
+| Output offset, three sigma of mismatch, no trim | -5 to 5 % of J | 6.52 % of J | tt | missed (open) |
+| Time from enable to ready | at most 2 us | 1.9967 us | tt | met |
+| Output error against its final DC value when ready rises | -1 to 1 % | -0.031 % | tt | met |
+| Supply power at 1.8 V and 27 C, sequencer included | at most 1 mW | 0.927 mW | tt | met |
 | Power-down supply current | at most 2 uA | 0.071 uA | ff_hot | met |
-| Least saturation margin, composites, pass device and transconductor | at least 50 mV | -80.2 mV | ff_hot, 1.62 V | missed (open) |
-| Composite rail regulator, phase margin | at least 45 deg | 57.2 deg | ff_hot | met |
+| Least saturation margin, composites, pass device and transconductor | at least 50 mV | 72.8 mV | ss_cold, 1.62 V | met |
+| Composite rail regulator, phase margin | at least 45 deg | 56.6 deg | ff_hot | met |
 | Composite rail regulator, gain margin | at least 10 dB | 21.4 dB | ff_hot | met |
-| Common-mode current loop, phase margin | at least 45 deg | 89.1 deg | ss_cold | met |
-| Common-mode current loop, gain margin | at least 10 dB | 36.7 dB | ff_hot | met |
-| Bias current 1 us after the supply ramp, against its enabled value | -1 to 1 % | 0.030 % | ff_hot, 1 us ramp | met |
-| Transmission error of the delay cell alone (s2i_delay configuration) | -1 to 1 % | 0.645 % | ff_hot | met |
-| Model against transistors, transmission error (model bench) | at most 0.2 points | 0.133 points | ff_hot | met |
-| Model SNDR over 4096 samples, noise from .noise (estimate) | at least 56 dB | 47.6 dB | ss_cold | missed (stretch) |
+| Common-mode current loop, phase margin | at least 45 deg | 88.0 deg | ss_cold | met |
+| Common-mode current loop, gain margin | at least 10 dB | 32.3 dB | ss_cold | met |
+| Bias current 1 us after the supply ramp, against its enabled value | -1 to 1 % | 0.028 % | ff_hot, 1 us ramp | met |
+| Transmission error of the delay cell alone (s2i_delay configuration) | -1 to 1 % | -0.748 % | ff_hot | met |
+| Model against transistors, transmission error (model bench) | at most 0.2 points | 0.422 points | ff_hot | missed (open) |
+| Model SNDR over 4096 samples, noise from .noise (estimate) | at least 56 dB | 51.5 dB | ff_hot | missed (stretch) |
 | Sequencer logic bench around the model, failures (Icarus) | 0 | 0 | | met |
 | Sequencer reset test, unknown outputs (Icarus) | 0 | 0 | | met |
 | Sequencer through the stock OpenROAD flow, violations | 0 | 0 | slow and fast | met |
@@ -84,10 +87,11 @@ ngspice's solver and step choices move it (doc/cpu_time.rst).
 The s2i_delay configuration passes DRC in the kit's KLayout deck and in
 Magic, LVS, and its planted layout fault (a stored-gate capacitor's bottom
 plate on vss, caught by LVS). Every open row and every part not built yet
-is listed with its reason in signoff/pending, which CI prints. The two
-open rows have recorded attempts in doc/failures.rst: the transconductor
-sets the offset and the headroom at fast NMOS corners. Crossing runs
-outside CI are recorded in doc/crossings.rst.
+is listed with its reason in signoff/pending, which CI prints. The
+transconductor's design, its headroom stack, its offset budget and its
+noise are in doc/transconductor.rst, and every attempt is in
+doc/failures.rst. Crossing runs outside CI are recorded in
+doc/crossings.rst.
 
 ## Commands
 
@@ -104,6 +108,7 @@ gnuplot-nox).
 | `make model` | runs the model bench alone at tt |
 | `make logic` | runs the sequencer's logic bench and reset test in Icarus |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI |
+| `tclsh sweeps/offset_contributions.tcl` | runs the transconductor's offset by device group (20 seeds at tt), outside CI |
 | `make plots` | redraws the datasheet plots and the layout picture |
 
 `bash .ci/run` installs the Debian packages it needs, then runs
@@ -117,7 +122,8 @@ en must be held low until vdd is within 1.62 to 1.98 V, and then raised
 just after a falling edge of clk. ready rises 320 clock cycles later, on
 the edge at which the next stage takes its first valid sample. vddc, vq and
 the buffered phase bus are ports, because the next stage must share the
-rail and the phases.
+rail and the phases. The mixer's output common mode must be taken from the vcm
+port, which follows the corners from 0.39 to 0.71 V.
 
 The sequencer goes through the kit's stock OpenROAD flow in `make build`
 (flow/run.sh), and the power and sleep benches simulate its routed netlist
