@@ -156,9 +156,12 @@ Headroom
 The old transconductor missed the row (at least 50 mV) at every fast NMOS
 crossing, down to -115.7 mV at x_fs. With the mixer's common mode from the
 vcm port it holds at every crossing but x_ff_hot_rc_high, 1.62 V, where
-it keeps 37.0 mV. The device that sets that figure was not identified in
-this run, and the case stays open in signoff/pending as
-crossing_fast_nmos_headroom.
+it keeps 37.0 mV. A rerun of that deck that prints every device under
+60 mV put the PMOS of the load copy's coarse composite in memory B first
+(35.9 mV in the rerun), then the macro's own (58.5 mV); no transconductor
+device was under 60 mV. The case stays open in signoff/pending as
+crossing_fast_nmos_headroom, now a case of the composite rail at the fast,
+hot corner with high passives.
 
 Transmission
 ~~~~~~~~~~~~
