@@ -10,7 +10,8 @@ requirement was eased. A second reading of the plan found two more cases
 that sign-off does not run, and of the plan for the drawn cell found cases
 15 to 22, and the work on them found cases 23 and 24. The crossing runs
 found case 25, and a review of the plan for the model, the logic bench and
-the flow found cases 26 to 28.
+the flow found cases 26 to 28. A review of the built macro found the cases named
+T1 to T5 and C1 in the section of that name below.
 
 .. list-table::
    :header-rows: 1

@@ -580,3 +580,14 @@ periods, with the cell sampling, ended 4 to 10 % short of its target.
 The servo now runs for the first 290 ns of the transient with the
 sequencer held and the outputs at vq through 500 Ohm, and the sampled
 input is within 0.15 % of 2J at tt, ss_cold and ff_hot.
+
+Model check of the planted coupling fault
+-----------------------------------------
+The planted fault own_node_coupling_model is caught by a check that the
+model's own transmission error leaves plus or minus 1 %. With the new
+transconductor and the NMOS hold capacitors, the model bench's staircase
+fit gives a memory gain error of -0.53 % a step, and the model's
+transmission error is -1.03 % at tt without the fault, against -0.66 %
+from the transistors, so the check cannot tell the fault apart (clean-clone
+CI run of 25 December 2026). The fault and the model agreement row stay
+open in signoff/pending until the model is repaired.
