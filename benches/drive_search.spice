@@ -2,7 +2,7 @@
 
 * Icarus runs once in an ngspice process, so no operating point or reset
 * may come before the transient. The drive is found in the transient's
-* first 300 ns instead, while the sequencer is held and every phase is
+* first 290 ns instead, while the sequencer is held and every phase is
 * low. A deck sets the trial drive va a side, the target for
 * (i(vgmp) - i(vgmn))/2 at full drive, the source vdrive_shape, which must
 * be 1 until the servo stops, and sequencer_time after it.

@@ -6,8 +6,8 @@
 * stages and sinks is taken at the instants when a current is stored: the
 * ends of p1b and of p2b. The composites are read through margin probes,
 * because the drawn cell's devices lose their names in extraction. The
-* drive that gives 2J is found at the transconductor's own operating
-* point, at the start of the transient.
+* drive that gives 2J is set from the transconductor's own Gm in the first
+* 290 ns, while the sequencer is held.
 
 .include fixture.spice
 .include macro_rtl.spice

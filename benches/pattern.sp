@@ -2,9 +2,9 @@
 *
 * Ten DC levels from -2J to +2J, one a period, in an order that makes
 * every step large. The mixer steps in cycle 0 of each period, while the
-* input flows into the dump composites. The drive that gives 2J is found
-* at the transconductor's own operating point, at the start of the
-* transient.
+* input flows into the dump composites. The drive that gives 2J is set
+* from the transconductor's own Gm in the first 290 ns, while the
+* sequencer is held.
 
 .include fixture.spice
 .include macro_rtl.spice

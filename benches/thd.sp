@@ -2,8 +2,8 @@
 *
 * A 2J sine, three cycles in 32 samples, so the record is coherent. The
 * sine starts at cycle 0 after three settling periods. The drive that
-* gives 2J is found at the transconductor's own operating point, at the
-* start of the transient.
+* gives 2J is set from the transconductor's own Gm in the first 290 ns,
+* while the sequencer is held.
 
 .include fixture.spice
 .include macro_rtl.spice

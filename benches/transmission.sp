@@ -2,8 +2,8 @@
 *
 * DC +J for three periods, then -J for three. The gain is taken from the
 * sampled transconductor current to the output current one period later.
-* The drive that gives J is found at the transconductor's own operating
-* point, at the start of the transient.
+* The drive that gives J is set from the transconductor's own Gm in the
+* first 290 ns, while the sequencer is held.
 
 .include fixture.spice
 .include macro_rtl.spice

@@ -503,7 +503,8 @@ minus 10 uA through every phase (transmission -6.9 %, pattern 8.4 % at
 tt). The follower in moderate inversion loaded the source node and the
 sense node. It is now W/L 160/1 in weak inversion, and the loop device is
 W/L 480/0.35, whose gate-source capacitance is the loop's compensation.
-A 50 mV step then settles to 0.1 % in 29 ns.
+A 50 mV step then settled to 0.1 % in 29 ns in a step run outside the
+benches, with the transconductor into diode loads.
 
 Long sense mirror for offset
 ----------------------------
@@ -557,8 +558,8 @@ The first cut of the new transconductor drained the loop device into a
 fold node held by NMOS sinks, with an NMOS cascode to the cell and a
 cascoded 50 uA PMOS source beside it. Every margin held (104 mV or more in
 the stack bench over the crossings), but the output source and the fold
-sinks drew about 100 uA more, and the macro drew 1.10 mW at tt (power
-bench with the window moved past the wake) against the 1 mW row. The loop
+sinks drew about 100 uA more, and the macro drew 1.10 mW at tt (a copy of
+the power deck with its window moved past the wake) against the 1 mW row. The loop
 device now drives the cell directly. With vcm it keeps 0.19 V or more, and
 the loop's gain raises its output resistance, so only the sinks need a
 cascode.

@@ -16,7 +16,8 @@ reach them either.
 Replicas of the sense diode and of the follower set the mixer's common
 mode vcm, a port of the macro. With vcm, the followers' sources sit 0.4 V
 above a sense diode's VGS at every corner, wherever the follower's VSG
-lies, and the loop device keeps 0.19 V or more across it.
+lies, and the loop device keeps 0.19 V or more above its saturation
+voltage.
 
 .. list-table::
    :header-rows: 1
@@ -205,9 +206,9 @@ The groups add in power to 9.5 %, close to the 9.40 % of every device
 together. The macro's offset row gives 6.5 % of J at tt, which is less than
 the transconductor alone into diode loads, and 6.45 % and 6.3 % at ss_cold
 and ff_hot (crossing run), so the 4 % target and the 5 % row are both
-missed. The sense mirror leads, at about twice what its A_VT predicts:
-the kit also varies its subthreshold parameters, and at 10 uA and W/L 8/2
-the mirror sits in moderate inversion. The 3.5 % share of the
+missed. The sense mirror leads. The kit's mismatch model varies its
+voff as well as its threshold, which weighs most in weak and moderate
+inversion, where the mirror sits at 10 uA and W/L 8/2. The 3.5 % share of the
 architecture would need the mirror near 2 % and the sinks near 1.5 %. A
 mirror of four times the area slows the sense node below the loop's
 crossover (design failure notes, long sense mirror), and a smaller
@@ -222,15 +223,24 @@ The current into the cell must move less than 0.1 % of full scale (30 nA)
 over the last 4 ns of p1b. In the old design the loop device sat at the
 edge of saturation, and the current followed the cell's node as the fine
 composite connected (0.64 uA, 2.1 % of full scale, at tt). Now the loop
-device keeps 0.19 V or more, so the loop's gain raises its output
+device keeps 0.19 V or more above its saturation voltage, so the loop's gain raises its output
 resistance, and the sinks are cascoded. The drift that remains comes from
 the local loop still settling after the mixer's step 41 ns before p1b
 falls: input_drift_pct is 0.099, 0.179 and 0.136 % at tt, ss_cold and ff_hot
 (pattern bench, sign-off run in the working tree on 25 December 2026),
-against the 0.1 % target, so the target is missed at the corners. In transient step runs outside the project's benches, which are not
-kept, the transconductor into diode loads settled a 50 mV input step to 0.1 % in 31 ns at tt and a 2J step
-in 35 ns at ss_cold, with the loop device's gate-source capacitance as the
+against the 0.1 % target, so the target is missed at the corners. In
+transient step runs outside the project's benches, which are not kept,
+the transconductor into diode loads settled a 50 mV input step to 0.1 %
+in 31 ns at tt and a 2J step in 35 ns at ss_cold, with the loop device's gate-source capacitance as the
 loop's compensation and the 10 uA of the gain-stage load as ga's pull-up.
+
+Distortion
+----------
+
+The thd bench also takes the THD of the sampled input current, which is
+the transconductor's own: -65.9, -65.0 and -68.9 dB at tt, ss_cold and
+ff_hot (gm_thd_db, sign-off run in the working tree on 25 December 2026),
+inside its -59 dB share at every corner.
 
 Power
 -----
@@ -251,7 +261,8 @@ output noise through a 1 ns pole, the fine composite's sampling time
 constant at tt, and gives 81 nA rms at tt (68 to 94 nA over the corners
 above, run stack3), against the 12 nA share of the architecture's noise
 budget. The tails and the trimmed sinks each put their full 4kT gamma gm
-into the output, and at 0.15 to 0.2 V of overdrive they set most of it. The share would need about 50 times less noise power:
+into the output, and at 0.15 to 0.2 V of overdrive they set most of it.
+The share would need about 50 times less noise power:
 either overdrive that the stack has no room for, or a sampling time
 constant several times longer, which the fine phase cannot settle at
 ss_cold. The target stays missed.
@@ -274,7 +285,7 @@ Choices
   standard-Vt follower adds about 0.35 V to the stack.
 - The sinks are cascoded, and the loop device drives the cell itself,
   with the loop as its cascode. A folded output with a cascoded PMOS
-  source met every margin but drew 0.19 mW more (macro 1.10 mW against
+  source met every margin but drew about 0.17 mW more (macro 1.10 mW against
   the 1 mW row), and a PMOS cascode on the loop device found no room at
   ss, -40 C. A copy of the loop device's current from a diode met the
   headroom but cost THD and offset.
