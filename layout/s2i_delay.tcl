@@ -194,6 +194,7 @@ proc memory_rows {memory coarse fine} {
             lassign $spec drain gate source
             append_items nrow [nmos 4 0.15 down $drain $gate $source]
         }
+        append_items nrow [tap ptap vss down]
         foreach kind {c f} phase [list $coarse $fine] {
             foreach half {n p} {
                 set node g$kind$half$m$side
@@ -326,7 +327,73 @@ for {set r 0} {$r < $row_count} {incr r} {
     dict set rows_placed($r) elements $placed
     set row_right [expr {max($row_right, $x)}]
 }
+
+# Lift the switches of an NMOS row to the row's top
+# The hold capacitors set the row's height, and a gate switch at the
+# middle of the row ran its tap-node and stored-gate stubs side by side,
+# 0.2 um apart, for 7 um before they reached the channel. Those 1.5 to
+# 2.2 fF passed the tap node's jump, when p1 or p2 falls, onto the held
+# gates.
+for {set r 0} {$r < $row_count} {incr r} {
+    set well [dict get [lindex $rows $r] well]
+    set top 0
+    foreach element [dict get $rows_placed($r) elements] {
+        set top [expr {max($top, [dict get $element high])}]
+    }
+    set placed {}
+    foreach element [dict get $rows_placed($r) elements] {
+        set lift 0
+        if {!$well && [dict get $element kind] eq "mos" && [dict get $element gate] eq "down"} {
+            set lift [expr {$top - [dict get $element high]}]
+        }
+        dict set element lift $lift
+        lappend placed $element
+    }
+    dict set rows_placed($r) elements $placed
+}
 set link_left [expr {$row_right + 200}]
+
+# Channel order: taps, shield, stored gates, shield, the rest
+# A held NMOS gate carries about 220 fF, so each fF of coupling from a net
+# that moves while it holds (the input, or a drain or tap of either
+# memory) moves its current by about 0.3 % of full scale. The tap nodes
+# lie next to the row so that their stubs stay short, and two vss shield
+# tracks keep the stored gates away from every other track.
+proc stored_gate {net} {
+    regexp {^g[cf][np][ab][pn]$} $net
+}
+
+for {set k 0} {$k <= $row_count} {incr k} {
+    foreach half {0 1} {
+        set supplies {}
+        set taps {}
+        set stored {}
+        set others {}
+        foreach net $halves($k,$half) {
+            if {$net in {vss vddc}} {
+                lappend supplies $net
+            } elseif {[stored_gate $net]} {
+                lappend stored $net
+            } elseif {[regexp {^y[ab][pn]$} $net]} {
+                lappend taps $net
+            } else {
+                lappend others $net
+            }
+        }
+        if {[llength $stored] == 0} {
+            continue
+        }
+        set order [concat $supplies $taps]
+        if {[llength $taps] > 0} {
+            lappend order shield_taps
+        }
+        lappend order {*}$stored
+        if {[llength $others] > 0} {
+            lappend order shield
+        }
+        set halves($k,$half) [concat $order $others]
+    }
+}
 
 # Vertical placement, bottom up
 set y 0
@@ -334,11 +401,21 @@ for {set k 0} {$k <= $row_count} {incr k} {
     set y [expr {$y + $row_margin}]
     foreach half {0 1} {
         set index 0
+        set previous {}
         foreach net $halves($k,$half) {
+
+            # Twin tap nodes lie apart in x, so they share one track height
+            # and their stubs have equal lengths
+            if {[regexp {^(y[ab])([pn])$} $net -> stem side] && $previous eq "$stem[string map {p n n p} $side]"} {
+                set track($k,$half,$net) $track($k,$half,$previous)
+                set previous {}
+                continue
+            }
             set track($k,$half,$net) [expr {$y + $index * $track_pitch + $pad / 2}]
+            set previous $net
             incr index
         }
-        set y [expr {$y + max(1, [llength $halves($k,$half)]) * $track_pitch}]
+        set y [expr {$y + max(1, $index) * $track_pitch}]
     }
     if {$k == $row_count} {
         break
@@ -366,7 +443,8 @@ for {set r 0} {$r < $row_count} {incr r} {
         set kind [dict get $element kind]
         switch $kind {
             mos {
-                box values $x $ry $x $ry
+                set my [expr {$ry + [dict get $element lift]}]
+                box values $x $my $x $my
                 getcell [dict get $element cell] child 0 0
                 incr placed_count
             }
@@ -464,11 +542,33 @@ for {set r 0} {$r < $row_count} {incr r} {
             }
             set ty $track($key)
             set sx [expr {$x + $dx}]
-            rect metal1 [expr {$sx - $stub_width / 2}] [expr {$ry + $dy}] [expr {$sx + $stub_width / 2}] $ty
+            set sy [expr {$ry + [dict get $element lift] + $dy}]
+            rect metal1 [expr {$sx - $stub_width / 2}] $sy [expr {$sx + $stub_width / 2}] $ty
             square metal1 $sx $ty $pad
             square via1 $sx $ty $via1_size
             lappend track_x($key) $sx
         }
+    }
+}
+
+# Tap posts
+# Each tap of an NMOS row under a shielded channel rises on met1 to the
+# upper shield, so that the stubs on either side of it do not see each
+# other. A tap stands between each group of switches.
+for {set r 0} {$r < $row_count} {incr r} {
+    set k [expr {$r + 1}]
+    if {![info exists track($k,0,shield)]} {
+        continue
+    }
+    set ty $track($k,0,shield)
+    foreach element [dict get $rows_placed($r) elements] {
+        if {[dict get $element kind] ne "ptap"} {
+            continue
+        }
+        set x [dict get $element x]
+        rect metal1 [expr {$x - $stub_width / 2}] [expr {$row_y($r) + 112}] [expr {$x + $stub_width / 2}] $ty
+        square metal1 $x $ty $pad
+        square via1 $x $ty $via1_size
     }
 }
 
@@ -478,16 +578,40 @@ set link_index 0
 for {set k 0} {$k <= $row_count} {incr k} {
     set both {}
     foreach net $halves($k,0) {
-        if {[lsearch -exact $halves($k,1) $net] >= 0 && ![info exists trunk_x($net)]} {
+        if {![string match shield* $net] && [lsearch -exact $halves($k,1) $net] >= 0 && ![info exists trunk_x($net)]} {
             lappend both $net
             set link_x($k,$net) [expr {$link_left + $link_index * $link_pitch}]
             incr link_index
         }
     }
     foreach half {0 1} {
+        set half_right 0
+        set crossing {}
+        foreach net $halves($k,$half) {
+            if {[string match shield* $net]} {
+                continue
+            }
+            set xs [lsort -integer $track_x($k,$half,$net)]
+            set right [lindex $xs end]
+            if {[info exists link_x($k,$net)]} {
+                set right $link_x($k,$net)
+            }
+            set half_right [expr {max($half_right, $right)}]
+            if {[lsearch -exact $halves($k,$half) shield] >= 0 && [lsearch -exact $halves($k,$half) $net] > [lsearch -exact $halves($k,$half) shield]} {
+                lappend crossing {*}$xs
+            }
+        }
         foreach net $halves($k,$half) {
             set key "$k,$half,$net"
             set ty $track($key)
+
+            # Shield from the vss trunk to the half's last pad or link
+            if {[string match shield* $net]} {
+                square via2 $trunk_x(vss) $ty $via2_size
+                lappend trunk_y(vss) $ty
+                rect metal2 [expr {$trunk_x(vss) - 60}] [expr {$ty - $pad / 2}] [expr {$half_right + 60}] [expr {$ty + $pad / 2}]
+                continue
+            }
             set xs [lsort -integer $track_x($key)]
             set left [lindex $xs 0]
             set right [lindex $xs end]
@@ -508,6 +632,25 @@ for {set k 0} {$k <= $row_count} {incr k} {
                 square metal1 $right $ty $pad
                 square via1 $right $ty $via1_size
             }
+
+            # Run each stored gate over every stub that rises past it, so that twins cross the same stubs
+            # and see the input and the drains of both sides alike
+            if {[stored_gate $net] && [llength $crossing] > 0} {
+                set left [tcl::mathfunc::min $left {*}$crossing]
+                set right [tcl::mathfunc::max $right {*}$crossing]
+            }
+
+            # Stop if two tracks at one height come closer than a pad
+            if {![info exists spans($ty)]} {
+                set spans($ty) {}
+            }
+            foreach span $spans($ty) {
+                lassign $span other other_left other_right
+                if {$left < $other_right + 120 + $pad && $right + 120 + $pad > $other_left} {
+                    error "tracks of $net and $other share a height and overlap"
+                }
+            }
+            lappend spans($ty) [list $net $left $right]
             rect metal2 [expr {$left - 60}] [expr {$ty - $pad / 2}] [expr {$right + 60}] [expr {$ty + $pad / 2}]
         }
     }

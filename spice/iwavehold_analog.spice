@@ -8,8 +8,9 @@
 * testbench can break the common-mode loop there. iwavehold joins both
 * pairs. Capacitors named cw_* are estimated wire loads between blocks,
 * taken as 0.2 fF/um of metal 2 over the route lengths of the floorplan
-* (transconductor to cell 100 um, rail and reference 250 um, phase bus
-* 150 um to the cell and 150 um on to the next stage).
+* (input pins to the transconductor 50 um, transconductor to cell 100 um,
+* rail and reference 250 um, phase bus 150 um to the cell and 150 um on
+* to the next stage).
 
 .subckt iwavehold_analog vdd vss vinp vinn gmp gmn iinp iinn cm_out cm_ctl ioutp ioutn vddc vq vcm en
 + r_p1 r_p1a r_p1b r_p2 r_p2a r_p2b r_dump r_hold
@@ -32,6 +33,8 @@ xbuf vdd vss r_p1 r_p1a r_p1b r_p2 r_p2a r_p2b r_dump r_hold
 + p1 p1_b p1a p1a_b p1b p1b_b p2 p2_b p2a p2a_b p2b p2b_b dump dump_b hold hold_b phase_buffer
 
 * estimated wire loads
+cw_vinp vinp vss 10f
+cw_vinn vinn vss 10f
 cw_gmp gmp vss 10f
 cw_gmn gmn vss 10f
 cw_iinp iinp vss 10f
