@@ -206,7 +206,13 @@ exception: each runs five ngspice decks, four of them side by side.
      - 87 s
      - 4.1 min
 
-The macro configuration's runs add up to 59 minutes. Before these changes
+The pattern bench's record grew from 1.46 to 3.76 us when it gained its
+second sequence, whose levels change in p2. In the working-tree sign-off
+run of 25 December 2026 (both configurations side by side, 8 cores) its
+three runs took 440 to 484 s, thd 474 to 512 s and transmission 165 to
+174 s, and the macro configuration's spec check took 1317 s.
+
+The macro configuration's runs in the table add up to 59 minutes. Before these changes
 the earlier table of this page (one corner, four runs side by side)
 times the number of runs gave about 178 minutes; thd took 10 min 29 s
 and power on the routed sequencer 12 min 38 s at tt.

@@ -54,7 +54,12 @@ crossings/s2i_delay.toml cell_transmission` for the cell alone, each with
 `--corner` naming the crossings. The transconductor's stack bench ran
 separately in the same configuration (run stack3), at ss_cold, at
 x_ss_cold_rc_low, x_ff_hot_low_supply and x_fs_low_supply (fs, 27 C,
-1.62 V), and its figures are in doc/transconductor.rst.
+1.62 V), and its figures are in doc/transconductor.rst. After the delay
+cell's layout was changed to keep moving nets off its held gates, the
+headroom, transmission and cell_transmission benches were run again at
+the five crossings on the same day (`signoff sim crossings/iwavehold.toml
+transmission headroom` and `signoff sim crossings/s2i_delay.toml
+cell_transmission`), and their tables below come from that rerun.
 
 Bias (startup bench)
 ~~~~~~~~~~~~~~~~~~~~
@@ -138,17 +143,17 @@ Headroom
      - 1.62 V
      - 1.98 V
    * - x_ss_cold_rc_low
-     - 62.9 mV
+     - 62.5 mV
      - 89.3 mV
    * - x_ff_hot_low_supply
-     - 62.1 mV
-     - 75.5 mV
+     - 60.5 mV
+     - 74.3 mV
    * - x_ff_hot_rc_high
-     - 37.0 mV
-     - 52.9 mV
+     - 34.6 mV
+     - 51.1 mV
    * - x_sf
      - 84.1 mV
-     - 87.0 mV
+     - 87.1 mV
    * - x_fs
      - 78.9 mV
      - 85.8 mV
@@ -156,10 +161,11 @@ Headroom
 The old transconductor missed the row (at least 50 mV) at every fast NMOS
 crossing, down to -115.7 mV at x_fs. With the mixer's common mode from the
 vcm port it holds at every crossing but x_ff_hot_rc_high, 1.62 V, where
-it keeps 37.0 mV. A rerun of that deck that prints every device under
-60 mV put the PMOS of the load copy's coarse composite in memory B first
-(35.9 mV in the rerun), then the macro's own (58.5 mV); no transconductor
-device was under 60 mV. The case stays open in signoff/pending as
+it keeps 34.6 mV (37.0 mV before the layout change). Before the layout
+change, a rerun of that deck that printed every device under 60 mV put
+the PMOS of the load copy's coarse composite in memory B first (35.9 mV
+in that rerun), then the macro's own (58.5 mV); no transconductor device
+was under 60 mV. That rerun was not repeated after the layout change. The case stays open in signoff/pending as
 crossing_fast_nmos_headroom, now a case of the composite rail at the fast,
 hot corner with high passives.
 
@@ -175,39 +181,42 @@ Transmission
      - Cell alone at 3J
      - Cell alone at 4J
    * - x_ss_cold_rc_low
-     - -1.06 %
-     - -0.77 %
-     - -0.78 %
-     - -0.78 %
+     - -0.87 %
+     - -0.58 %
+     - -0.69 %
+     - -0.81 %
    * - x_ff_hot_low_supply
-     - 0.33 %
-     - -0.51 %
-     - -1.31 %
-     - -3.00 %
+     - 0.70 %
+     - -0.26 %
+     - -1.10 %
+     - -2.77 %
    * - x_ff_hot_rc_high
-     - 0.61 %
-     - -0.31 %
-     - -1.02 %
-     - -2.47 %
+     - 1.01 %
+     - 0.01 %
+     - -0.77 %
+     - -2.23 %
    * - x_sf
-     - -0.36 %
-     - -0.43 %
-     - -0.38 %
-     - -0.34 %
+     - -0.26 %
+     - -0.41 %
+     - -0.40 %
+     - -0.37 %
    * - x_fs
-     - -0.86 %
-     - -1.03 %
-     - -1.15 %
-     - -1.54 %
+     - -0.48 %
+     - -0.71 %
+     - -0.91 %
+     - -1.32 %
 
 The two fast, hot crossings that the old transconductor missed (1.04 %
-and 1.30 %) now give 0.33 % and 0.61 %, because the current into the cell
-no longer follows the cell's node. The macro misses at x_ss_cold_rc_low
-(-1.06 %) and the cell alone at x_fs (-1.03 %), against plus or minus 1 %.
-Both errors are negative, as the cell's is at every sign-off corner since
-its stored NMOS gates have hold capacitors, and the case stays open in
-signoff/pending as crossing_transmission. Each bench set J from the
-transconductor's own Gm, within 0.4 % of 15 uA in the sampled input.
+and 1.30 %) gave 0.33 % and 0.61 % with the new one, because the current
+into the cell no longer follows the cell's node. Before the layout
+change the macro missed at x_ss_cold_rc_low (-1.06 %) and the cell alone
+at x_fs (-1.03 %). The layout change moved the cell's error up by up to
+0.3 points (0.02 at x_sf), so both now hold, but the macro's error at
+x_ff_hot_rc_high rose to 1.01 %, against plus or minus 1 %. At the two
+fast, hot crossings the macro sits about one point above the cell alone,
+as it did before the change, and the case stays open in signoff/pending
+as crossing_transmission. Each bench set J from the transconductor's own
+Gm, within 0.4 % of 15 uA in the sampled input.
 
 Offset at the extreme corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -217,5 +226,7 @@ same 20 seeds were run at ss_cold and ff_hot with `signoff sim
 crossings/iwavehold.toml offset --corner ss_cold,ff_hot` (extracted cell,
 part of `make crossings`). Three sigma about the mean spans -6.06 % to
 3.30 % of J at ss_cold and -5.60 % to 3.55 % of J at ff_hot (sigma 2.15 %
-and 2.11 % of J), against 5 %; at tt the sign-off run gives -6.52 % to
-6.34 %. This stays open with the offset row.
+and 2.11 % of J), against 5 %; at tt the sign-off run of the same cell
+gave -6.52 % to 6.34 %. These seeds were not rerun after the layout
+change, with which the sign-off run gives -6.63 % to 6.04 % at tt. This
+stays open with the offset row.

@@ -118,8 +118,8 @@ Figures
 
 The figures come from one `signoff run signoff/iwavehold.toml` and one
 `signoff run signoff/s2i_delay.toml` in the working tree on 25 December
-2026, after the transconductor was redesigned (doc/transconductor.rst),
-over tt, ss_cold and ff_hot. s2i_delay and the load copy are its
+2026, after the delay cell's layout was changed to keep moving nets off
+its held gates, over tt, ss_cold and ff_hot. s2i_delay and the load copy are its
 extracted layout (capacitance only). Every other block is a schematic with
 wire-load estimates between blocks. signoff's own table calls the macro
 rows "on the schematic" because only s2i_delay is drawn.
@@ -134,29 +134,29 @@ rows "on the schematic" because only s2i_delay is drawn.
      - ff_hot
    * - Pattern delayed by one period, worst sample error (% of full scale)
      - at most 1.0 at tt, 1.5 at every corner
-     - 0.66
-     - 0.61
-     - 0.78
+     - 0.49
+     - 0.69
+     - 0.45
    * - Transmission error (%)
      - -1 to 1 (stretch -0.3 to 0.3)
-     - -0.66
-     - -0.75
-     - -0.68
+     - -0.47
+     - -0.65
+     - -0.38
    * - THD of the delay path, 2J sine (dB)
      - at most -50 at tt, -44 at every corner
-     - -61.9
-     - -57.6
-     - -64.0
+     - -64.5
+     - -58.9
+     - -64.8
    * - Time from enable to ready (us)
      - at most 2
-     - 1.99673
-     - 1.99671
      - 1.99672
+     - 1.99669
+     - 1.99671
    * - Output error when ready rises (%)
      - -1 to 1
-     - -0.03
-     - 0.003
-     - 0.02
+     - 0.000
+     - 0.021
+     - 0.010
    * - Power-down supply current (uA)
      - at most 2
      - 0.004
@@ -166,7 +166,7 @@ rows "on the schematic" because only s2i_delay is drawn.
      - at least 45
      - 57.9
      - 63.2
-     - 56.6
+     - 56.5
    * - Regulator gain margin (dB)
      - at least 10
      - 21.8
@@ -184,9 +184,9 @@ rows "on the schematic" because only s2i_delay is drawn.
      - 34.4
    * - Delay cell alone, transmission error (%)
      - -1 to 1
-     - -0.69
-     - -0.62
-     - -0.75
+     - -0.52
+     - -0.55
+     - -0.47
    * - Least saturation margin at 1.62 V (mV)
      - at least 50
      - 83.4
@@ -203,21 +203,45 @@ rows "on the schematic" because only s2i_delay is drawn.
      - 0.012
      - 0.028
 
-The macro draws 0.927 mW at tt with a full-scale sine, the routed
+The macro draws 0.930 mW at tt with a full-scale sine, the routed
 sequencer with its wire capacitance and the phase bus included and the
-next stage's rail current taken out. The output offset is 6.5 % of J three
-sigma of 20 mismatch samples at tt, against 5 %.
+next stage's rail current taken out. The output offset is -0.30 % of J
+with a sigma of 2.06 % of J over 20 mismatch samples at tt, so three
+sigma reaches -6.63 %, against 5 %.
+
+The pattern bench runs two sequences of DC levels in one record. In the
+first the levels change in cycle 0, where no memory holds a sample. In
+the second they change in cycle 10, while memory A holds its sample and
+drives memory B, so that a coupling from the moving input onto a held
+gate would reach the output. It includes full steps from +2J to -2J and
+back. The rows take the worse of the two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pattern sequence, worst sample error (% of full scale)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - levels change in cycle 0 (error_pct_cycle0)
+     - 0.300
+     - 0.691
+     - 0.296
+   * - levels change in cycle 10, in p2 (error_pct_p2)
+     - 0.489
+     - 0.659
+     - 0.454
 
 The benches that run at 2J set their drive from the transconductor's own
-Gm in the first 290 ns of each run. The sampled input is then 29.94 to
+Gm in the first 290 ns of each run. The sampled input is then 29.95 to
 30.01 uA in the pattern, thd and headroom benches at every corner, and
 14.97 to 14.99 uA in the transmission bench, with drives of 177 to 221 mV
 a side at 2J (88 to 110 mV at J).
 
-Full scale is plus or minus 2J. The composite alone stays within 1.1 % of
-transmission error from DC inputs of 3J and within 1.7 % from 4J
-(cell_transmission bench, s2i_delay configuration, same day: 3J -0.65,
--0.64 and -1.05 %, 4J -0.63, -0.26 and -1.70 % at tt, ss_cold and ff_hot).
+Full scale is plus or minus 2J. The composite alone stays within 0.9 % of
+transmission error from DC inputs of 3J and within 1.5 % from 4J
+(cell_transmission bench, s2i_delay configuration, same day: 3J -0.56,
+-0.63 and -0.81 %, 4J -0.57, -0.46 and -1.45 % at tt, ss_cold and ff_hot).
 The macro's range is set by the transconductor, whose class A loop device
 turns off near 2.9J at ss_cold, 3.3J at tt and 3.7J at ff_hot (stack
 bench in the crossing configuration, same day).
@@ -227,7 +251,7 @@ mirror sets, and the model's agreement with the transistors. Each is
 listed in signoff/pending with its reason. The transmission error misses
 its 0.3 % stretch goal, which gates nothing.
 
-The model agrees with the transistors within 0.37, 0.21 and 0.42
+The model agrees with the transistors within 0.25, 0.11 and 0.28
 percentage points of transmission error at tt, ss_cold and ff_hot, against
 a row of at most 0.2 (model bench, whose own macro transmission run uses
 the extracted cell). The sequencer's logic bench around the model gives 0
@@ -235,8 +259,8 @@ failures and its reset test 0 unknown outputs (Icarus). Through the stock
 OpenROAD flow the sequencer has 0 routing, DRC and antenna violations,
 1.53 ns of worst setup slack (slow corner) and 0.157 ns of worst hold slack
 (fast corner), with a 5 % derate. The model's SNDR estimate over 4096
-samples is 52.5, 54.1 and 51.5 dB at tt, ss_cold and ff_hot, against the 56 dB
-stretch goal. The sampled noise from .noise is 26.6 to 38.8 nA rms for each
+samples is 53.0, 54.8 and 51.6 dB at tt, ss_cold and ff_hot, against the 56 dB
+stretch goal. The sampled noise from .noise is 26.5 to 38.6 nA rms for each
 memory step, down from 38 to 52 nA before the stored NMOS gates had
 capacitors of their own.
 
@@ -267,44 +291,44 @@ the same sign-off run. The noise figure is an estimate from
      - -7.77e5
      - -1.03e6
    * - Memory step gain error memory_gain_error
-     - -0.00533
-     - -0.00518
-     - -0.00547
+     - -0.00369
+     - -0.00409
+     - -0.00314
    * - Memory step offset memory_offset_a (nA)
-     - 10.8
-     - 23.9
-     - 16.0
+     - 1.8
+     - 6.0
+     - 2.2
    * - Memory step second-order term memory_a2_per_a (1/A)
-     - 26.1
-     - 19.1
-     - 17.9
+     - 1.68
+     - -3.49
+     - -0.100
    * - Memory step third-order term memory_a3_per_a2 (1/A^2)
-     - 7.59e5
-     - 1.76e6
-     - -1.4e5
+     - 4.12e5
+     - 1.27e6
+     - -5.64e5
    * - Sampled noise a memory step noise_a_rms (nA rms)
-     - 33.5
-     - 26.6
-     - 38.8
+     - 33.3
+     - 26.5
+     - 38.6
    * - Wake time constant wake_tau_s (ns)
      - 118
      - 409
      - 138
    * - Model transmission error (%)
-     - -1.029
-     - -0.969
-     - -1.098
+     - -0.719
+     - -0.769
+     - -0.660
    * - Macro transmission error, same command (%)
-     - -0.657
-     - -0.755
-     - -0.677
+     - -0.468
+     - -0.654
+     - -0.377
 
 Layout
 ------
 
 .. figure:: plots/s2i_delay_layout.png
 
-   s2i_delay, 158 um by 130 um, drawn by layout/s2i_delay.tcl (KLayout
+   s2i_delay, 160 um by 132 um, drawn by layout/s2i_delay.tcl (KLayout
    picture from scripts/plot_layout.py). From the bottom: memory A NMOS
    and PMOS rows, memory B NMOS and PMOS rows, dump composites. The
    stored-gate MIM capacitors, PMOS and NMOS, sit at the ends of each
@@ -315,9 +339,22 @@ common-centroid array of half-width devices (C+ F- C- F+ F+ C- F- C+) with
 a dummy at each end. The coupling devices sit beside their array and the
 switches beside their composites. Nets run on first metal stubs to one
 second metal track each in the channel between rows, and ports leave on
-third metal trunks at the left edge, where they are labelled. The cell is
-clean in the kit's KLayout DRC deck and in Magic, and matches its
-schematic in LVS.
+third metal trunks at the left edge, where they are labelled.
+
+The stored gates hold their samples while the input and the drains of
+both memories move, so their tracks are kept apart from every moving net.
+In the channel above each memory's NMOS row the tap nodes come first, the
+two sides at one height, then a vss shield track, the eight stored gates,
+a second vss shield track, and then the input, drains and vq. Each stored
+gate's track runs over every stub that rises past it, so that the two
+sides cross the same stubs. The switches sit at the top of their row,
+which keeps their stubs short, and every tap between switch groups rises
+on first metal to the upper shield. In the extraction each stored gate
+sees the two input nodes within 0.02 fF of each other (0.04 to 0.06 fF
+each), memory B's stored gates see memory A's two drains alike, and a
+stored gate sees its own tap node through 0.35 to 0.6 fF, the same on
+both sides. The cell is clean in the kit's KLayout DRC deck and in
+Magic, and matches its schematic in LVS.
 
 Curves
 ------
@@ -332,11 +369,13 @@ benches. The model's spectrum comes from the model bench at tt.
 .. figure:: plots/pattern.png
 
    Pattern bench: the sampled transconductor current and the macro's
-   output one period later. The dots are the samples the next stage takes.
+   output one period later, the levels changing in cycle 0 up to 1.7 us
+   and in cycle 10 after it. The dots are the samples the next stage
+   takes.
 
 .. figure:: plots/spectrum.png
 
-   Output spectrum of the 32-sample record of a 2J sine (thd bench), -61.9
+   Output spectrum of the 32-sample record of a 2J sine (thd bench), -64.5
    dB of THD over harmonics 2 to 9.
 
 .. figure:: plots/wake.png

@@ -272,7 +272,7 @@ Review of the built macro
 
 A review of the built macro read the netlists and waveforms of a clean-clone
 run and ran benches at corners that CI does not run. Cases T1 to T5 are
-the transconductor's, and C1 is the delay cell's. The figures of the fixes
+the transconductor's, and C1 and C2 are the delay cell's. The figures of the fixes
 come from the sign-off runs in the working tree on 25 December 2026
 (schematic blocks and the extracted delay cell) and from the stack bench
 in the crossing configuration (run stack3).
@@ -343,6 +343,13 @@ in the crossing configuration (run stack3).
        fine phase's settling at ss_cold. The sampled noise is 26.6 to
        38.8 nA a step.
      - model bench (noise_a_rms); pattern; cell_transmission
+   * - C2
+     - Levels changed in p2 gave 1.24 % at tt: the input and memory A's
+       drain ran beside held gates.
+     - high
+     - Shield tracks around the stored gates, tap tracks by the row,
+       switches lifted to the row's top.
+     - pattern (error_pct_p2)
 
 Distortion split at ss_cold
 ---------------------------

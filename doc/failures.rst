@@ -383,13 +383,91 @@ two local changes touched no other coupling onto a stored gate or tap
 node by more than 0.03 fF, and still traded the corners: with only the
 gfnap to iinp coupling removed from the extracted netlist, the tt error
 rises from 0.97 % to 1.54 % (ngspice on an edited copy of the tt run), so
-at tt that coupling offsets another error of the drawn cell that is still
-to be found. The
-drawn cell is kept as it was, and the delay row at ff_hot stays open. The
-NMOS stored gates carry no capacitor of their own beside the composite's
-gate capacitance (about 70 fF), so a fF of coupling moves the stored
-current by about 1 %. A capacitor on each stored NMOS gate, as the PMOS
-gates have, would cut that sensitivity at the cost of settling time.
+at tt that coupling offset another error of the drawn cell, which the
+next entry traces to the stored gates' coupling to their tap nodes. The
+drawn cell was kept as it was then. The NMOS stored gates carried no
+capacitor of their own beside the composite's gate capacitance (about
+70 fF), so a fF of coupling moved the stored current by about 1 %, which
+led to the hold capacitors.
+
+Extracted cell: couplings onto the held gates in p2
+---------------------------------------------------
+The pattern bench first changed its levels only in cycle 0, after memory
+B has taken its sample and before memory A writes, where a moving input
+meets no held gate. With a second sequence whose levels change in cycle
+10, while memory A holds its sample and drives memory B, the extracted
+cell gave 1.237 % of full scale at tt against the 1 % row (0.658 % for the
+first sequence, 0.441 % on the schematic cell). A least-squares fit of
+the samples gave out[k+1] = 0.9913 in[k] + 0.0026 in[k+1]. The input track
+ran beside gfnap (1.92 fF, against 0.05 fF from iinn to gfnan), and xap
+beside gfnbp, so the next input reached the held gates.
+
+Each layout change below was run with the pattern bench at tt, and the
+later ones at ss_cold and ff_hot too, both sequences in one record, on the
+extracted cell (`signoff sim`, 25 December 2026). The figure is the worst
+of the two sequences.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - tt
+     - ss_cold
+     - ff_hot
+   * - as it was
+     - 1.237 %
+     -
+     -
+   * - vss shield track between the stored gates and every other track of
+       a channel half
+     - 1.107 %
+     -
+     -
+   * - and the stored-gate tracks of a half given one span
+     - 0.798 %
+     - 0.913 %
+     - 0.935 %
+   * - and each tap rising on met1 to the shield
+     - 0.839 %
+     - 0.943 %
+     - 0.978 %
+   * - and the tap-node tracks next to the row at one shared height, the
+       switches lifted to the row's top, a tap after the path switches
+     - 0.467 %
+     - 0.748 %
+     - 0.495 %
+   * - the same, with each stored-gate track only as long as the stubs
+       that cross it
+     - 0.493 %
+     - 0.690 %
+     - 0.455 %
+
+The shield removed the in[k+1] term (0.0004 in the fit) but left a gain
+error of -0.9 %. Copies of the tt run of the layout with tap posts, with groups of
+extracted capacitors removed gave 0.203 % without the 183 couplings from
+a stored gate to any net but vss, vddc, vq and the other stored gates,
+0.109 % without only the 32 from a stored gate to its tap node, 0.879 %
+without the 52 to the drains, and 0.442 % without any extracted
+capacitor. The tap node floats once p1 (or p2) falls and drops by about
+0.17 V (0.21 V) with the path switches' charge, and the gate switches in the
+middle of the row ran their tap and stored-gate stubs 0.2 um apart for
+7 um, 1.5 to 2.2 fF a gate. Lifting the switches cut that to 0.35 to
+0.6 fF, equal on both sides. The last change took back about 5 to 10 fF
+that the single span had added to each NMOS stored gate. The input's
+drift over the last 4 ns of p1b (input_drift_pct) went from 0.099 % to
+0.143 % of full scale at tt in the first sequence, on the sample after the
+-2J to +2J step, and moved by less than 0.04 points on the other samples.
+
+With this cell the thd bench at ff_hot stopped with a time step too small
+at 894 ns, on the mixer input node. Any small change to the netlist (a
+shunt of 1 TOhm, gmin, another integration method, 10 fF on the input)
+cleared it, so its cause was not found. The macro's input pins carried no
+route estimate, unlike every other route between blocks, and now carry
+10 fF each. With them the working-tree sign-off run of the same day gives
+0.489, 0.691 and 0.454 % at tt, ss_cold and ff_hot, and the planted
+coupling fault's model check, which needs the model's own transmission
+error inside 1 % without the fault, catches it again (model -0.72 % at
+tt).
 
 Model staircase source impedance
 --------------------------------
@@ -589,6 +667,8 @@ model's own transmission error leaves plus or minus 1 %. With the new
 transconductor and the NMOS hold capacitors, the model bench's staircase
 fit gives a memory gain error of -0.53 % a step, and the model's
 transmission error is -1.03 % at tt without the fault, against -0.66 %
-from the transistors, so the check cannot tell the fault apart (clean-clone
-CI run of 25 December 2026). The fault and the model agreement row stay
-open in signoff/pending until the model is repaired.
+from the transistors, so the check could not tell the fault apart
+(clean-clone CI run of 25 December 2026). Once the drawn cell kept moving
+nets off its held gates, the staircase fit gave -0.37 % a step and the
+model -0.72 % at tt, so the check catches the fault again. The model
+agreement row stays open (0.28 points at worst).

@@ -354,8 +354,8 @@ for {set r 0} {$r < $row_count} {incr r} {
 set link_left [expr {$row_right + 200}]
 
 # Channel order: taps, shield, stored gates, shield, the rest
-# A held NMOS gate carries about 220 fF, so each fF of coupling from a net
-# that moves while it holds (the input, or a drain or tap of either
+# A held NMOS gate carries about 220 fF, so a fF of coupling from a net
+# that moves 0.1 V while it holds (the input, or a drain or tap of either
 # memory) moves its current by about 0.3 % of full scale. The tap nodes
 # lie next to the row so that their stubs stay short, and two vss shield
 # tracks keep the stored gates away from every other track.

@@ -28,9 +28,9 @@ pfet_01v8_lvt: a coarse composite takes the sample, and a fine one then
 captures the coarse error. The NMOS and PMOS gates of a composite are
 stored apart, so the stored current does not follow the composite rail.
 Full scale is plus or minus 2J with J = 15 uA. The composite alone stays
-within 1.1 % from DC inputs of 3J and 1.7 % of 4J (cell_transmission,
-s2i_delay configuration, 25 December 2026: 3J -0.65, -0.64 and -1.05 %,
-4J -0.63, -0.26 and -1.70 % at tt, ss_cold and ff_hot). The macro's range
+within 0.9 % from DC inputs of 3J and 1.5 % of 4J (cell_transmission,
+s2i_delay configuration, 25 December 2026: 3J -0.56, -0.63 and -0.81 %,
+4J -0.57, -0.46 and -1.45 % at tt, ss_cold and ff_hot). The macro's range
 is set by the transconductor's class A loop device, which turns off near
 2.9J at ss_cold, 3.3J at tt and 3.7J at ff_hot (stack bench, crossing
 configuration, 25 December 2026).
@@ -46,9 +46,10 @@ other blocks are schematics with wire-load estimates between blocks.
 
 The figures below come from one `signoff run signoff/iwavehold.toml` and
 one `signoff run signoff/s2i_delay.toml` in the working tree on 25
-December 2026, after the transconductor was redesigned (iwavehold SIGNOFF
-OPEN, with the offset and the model agreement rows open and all four
-planted faults caught; s2i_delay SIGNOFF PASS), over tt, ss_cold (ss,
+December 2026, after the delay cell's layout was changed to keep moving
+nets off its held gates (iwavehold with the offset and the model
+agreement rows open and all four planted faults caught; s2i_delay SIGNOFF
+PASS), over tt, ss_cold (ss,
 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 105 C). Worst is the worst value
 over the corners the row runs at. The offset row is three sigma of 20
 mismatch samples at tt, and the headroom row runs at 1.62 and 1.98 V at
@@ -58,31 +59,38 @@ drawn; each run's netlist (cells.spice) holds the extracted s2i_delay.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Pattern delayed by one period, worst sample error, typical corner | at most 1 % of full scale | 0.658 % | tt | met |
-| Pattern delayed by one period, worst sample error, every corner | at most 1.5 % of full scale | 0.782 % | ff_hot | met |
-| Transmission error, transconductor output current to macro output current | -1 to 1 % | -0.755 % | ss_cold | met |
-| Transmission error, stretch goal | -0.3 to 0.3 % | -0.755 % | ss_cold | missed (stretch) |
-| THD of the delay path, 2J sine, typical corner | at most -50 dB | -61.9 dB | tt | met |
-| THD of the delay path, 2J sine, every corner | at most -44 dB | -57.6 dB | ss_cold | met |
-| Output offset, three sigma of mismatch, no trim | -5 to 5 % of J | 6.52 % of J | tt | missed (open) |
+| Pattern delayed by one period, worst sample error, typical corner | at most 1 % of full scale | 0.489 % | tt | met |
+| Pattern delayed by one period, worst sample error, every corner | at most 1.5 % of full scale | 0.691 % | ss_cold | met |
+| Transmission error, transconductor output current to macro output current | -1 to 1 % | -0.654 % | ss_cold | met |
+| Transmission error, stretch goal | -0.3 to 0.3 % | -0.654 % | ss_cold | missed (stretch) |
+| THD of the delay path, 2J sine, typical corner | at most -50 dB | -64.5 dB | tt | met |
+| THD of the delay path, 2J sine, every corner | at most -44 dB | -58.9 dB | ss_cold | met |
+| Output offset, three sigma of mismatch, no trim | -5 to 5 % of J | -6.63 % of J | tt | missed (open) |
 | Time from enable to ready | at most 2 us | 1.9967 us | tt | met |
-| Output error against its final DC value when ready rises | -1 to 1 % | -0.031 % | tt | met |
-| Supply power at 1.8 V and 27 C, sequencer included | at most 1 mW | 0.927 mW | tt | met |
+| Output error against its final DC value when ready rises | -1 to 1 % | 0.021 % | ss_cold | met |
+| Supply power at 1.8 V and 27 C, sequencer included | at most 1 mW | 0.930 mW | tt | met |
 | Power-down supply current | at most 2 uA | 0.071 uA | ff_hot | met |
 | Least saturation margin, composites, pass device and transconductor | at least 50 mV | 72.8 mV | ss_cold, 1.62 V | met |
-| Composite rail regulator, phase margin | at least 45 deg | 56.6 deg | ff_hot | met |
+| Composite rail regulator, phase margin | at least 45 deg | 56.5 deg | ff_hot | met |
 | Composite rail regulator, gain margin | at least 10 dB | 21.4 dB | ff_hot | met |
 | Common-mode current loop, phase margin | at least 45 deg | 88.0 deg | ss_cold | met |
 | Common-mode current loop, gain margin | at least 10 dB | 32.3 dB | ss_cold | met |
 | Bias current 1 us after the supply ramp, against its enabled value | -1 to 1 % | 0.028 % | ff_hot, 1 us ramp | met |
-| Transmission error of the delay cell alone (s2i_delay configuration) | -1 to 1 % | -0.748 % | ff_hot | met |
-| Model against transistors, transmission error (model bench) | at most 0.2 points | 0.422 points | ff_hot | missed (open) |
-| Model SNDR over 4096 samples, noise from .noise (estimate) | at least 56 dB | 51.5 dB | ff_hot | missed (stretch) |
+| Transmission error of the delay cell alone (s2i_delay configuration) | -1 to 1 % | -0.549 % | ss_cold | met |
+| Model against transistors, transmission error (model bench) | at most 0.2 points | 0.282 points | ff_hot | missed (open) |
+| Model SNDR over 4096 samples, noise from .noise (estimate) | at least 56 dB | 51.6 dB | ff_hot | missed (stretch) |
 | Sequencer logic bench around the model, failures (Icarus) | 0 | 0 | | met |
 | Sequencer reset test, unknown outputs (Icarus) | 0 | 0 | | met |
 | Sequencer through the stock OpenROAD flow, violations | 0 | 0 | slow and fast | met |
 | Sequencer worst setup slack, 5 % derate | at least 0 ns | 1.53 ns | slow | met |
 | Sequencer worst hold slack, 5 % derate | at least 0 ns | 0.157 ns | fast | met |
+
+The pattern bench holds two sequences in one record. In the first the
+levels change in cycle 0, where no memory holds a sample, and in the
+second they change in cycle 10, while memory A holds its sample and
+drives memory B, with full steps from +2J to -2J and back. The rows take
+the worse of the two: 0.300 and 0.489 % at tt, 0.691 and 0.659 % at
+ss_cold, 0.296 and 0.454 % at ff_hot (error_pct_cycle0 and error_pct_p2).
 
 The s2i_delay configuration passes DRC in the kit's KLayout deck and in
 Magic, LVS, and its planted layout fault (a stored-gate capacitor's bottom
