@@ -2,12 +2,13 @@
 *
 * Two sequences of DC levels between -2J and +2J, one level a period. In
 * the first the mixer steps in cycle 0, while the input flows into the
-* dump composites and no memory holds a sample. In the second it steps in
-* cycle 10, in p2, while memory A holds its sample and drives memory B, so
-* that any coupling from the moving input onto a held gate reaches the
-* output. The second sequence includes full steps from +2J to -2J and
-* back. The drive that gives 2J is set from the transconductor's own Gm in
-* the first 290 ns, while the sequencer is held.
+* dump composites, after memory B has taken its sample and before memory
+* A writes. In the second it steps in cycle 10, in p2, while memory A
+* holds its sample and drives memory B, so that any coupling from the
+* moving input onto a held gate reaches the output. The second sequence
+* includes full steps from +2J to -2J and back. The drive that gives 2J is
+* set from the transconductor's own Gm in the first 290 ns, while the
+* sequencer is held.
 
 .include fixture.spice
 .include macro_rtl.spice

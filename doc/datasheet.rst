@@ -210,7 +210,8 @@ with a sigma of 2.06 % of J over 20 mismatch samples at tt, so three
 sigma reaches -6.63 %, against 5 %.
 
 The pattern bench runs two sequences of DC levels in one record. In the
-first the levels change in cycle 0, where no memory holds a sample. In
+first the levels change in cycle 0, after memory B has taken its sample
+and before memory A writes. In
 the second they change in cycle 10, while memory A holds its sample and
 drives memory B, so that a coupling from the moving input onto a held
 gate would reach the output. It includes full steps from +2J to -2J and

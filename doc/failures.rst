@@ -393,8 +393,8 @@ led to the hold capacitors.
 Extracted cell: couplings onto the held gates in p2
 ---------------------------------------------------
 The pattern bench first changed its levels only in cycle 0, after memory
-B has taken its sample and before memory A writes, where a moving input
-meets no held gate. With a second sequence whose levels change in cycle
+B has taken its sample and before memory A writes, where the moving input
+reaches neither memory's held gates. With a second sequence whose levels change in cycle
 10, while memory A holds its sample and drives memory B, the extracted
 cell gave 1.237 % of full scale at tt against the 1 % row (0.658 % for the
 first sequence, 0.441 % on the schematic cell). A least-squares fit of

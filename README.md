@@ -86,8 +86,8 @@ drawn; each run's netlist (cells.spice) holds the extracted s2i_delay.
 | Sequencer worst hold slack, 5 % derate | at least 0 ns | 0.157 ns | fast | met |
 
 The pattern bench holds two sequences in one record. In the first the
-levels change in cycle 0, where no memory holds a sample, and in the
-second they change in cycle 10, while memory A holds its sample and
+levels change in cycle 0, after memory B has taken its sample and before
+memory A writes, and in the second they change in cycle 10, while memory A holds its sample and
 drives memory B, with full steps from +2J to -2J and back. The rows take
 the worse of the two: 0.300 and 0.489 % at tt, 0.691 and 0.659 % at
 ss_cold, 0.296 and 0.454 % at ff_hot (error_pct_cycle0 and error_pct_p2).
