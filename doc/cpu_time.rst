@@ -233,3 +233,16 @@ before these changes took 2461 s; the one before it took 2113 s, with a
 spec check of 1365 s and a fault check of 668 s, in which the model check
 ran the model bench's decks one after another on a clean and a patched
 copy.
+
+The clean-clone CI run after the pattern bench gained its second sequence
+(`bash .ci/run` with an empty HOME, 8 cores, 25 December 2026) took
+1950 s and exited 0, over the 30-minute aim: iwavehold SIGNOFF OPEN with
+20 of 22 spec items and all four planted faults caught, s2i_delay SIGNOFF
+PASS. The macro configuration's spec check took 1476 s and its fault
+check 384 s. The pattern runs took 534 to 559 s, and the power bench
+started at 636 s and ran for 838 s (335 s on 24 December 2026). The
+transmission deck at tt, run again with two runs side by side, took 151 s
+on the earlier extraction of the cell, against 96 s for the longest
+transmission run in the CI run of 24 December 2026 with eight, and 170 s
+on the present extraction. The aim stays open in signoff/pending as
+ci_time.
