@@ -350,7 +350,8 @@ a second vss shield track, and then the input, drains and vq. Each stored
 gate's track runs over every stub that rises past it, so that the two
 sides cross the same stubs. The switches sit at the top of their row,
 which keeps their stubs short, and every tap between switch groups rises
-on first metal to the upper shield. In the extraction each stored gate
+on first metal to the upper shield. In the extraction of the cell
+(`signoff extract signoff/s2i_delay.toml s2i_delay`, 25 December 2026) each stored gate
 sees the two input nodes within 0.02 fF of each other (0.04 to 0.06 fF
 each), memory B's stored gates see memory A's two drains alike, and a
 stored gate sees its own tap node through 0.35 to 0.6 fF, the same on

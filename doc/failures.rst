@@ -398,9 +398,12 @@ reaches neither memory's held gates. With a second sequence whose levels change 
 10, while memory A holds its sample and drives memory B, the extracted
 cell gave 1.237 % of full scale at tt against the 1 % row (0.658 % for the
 first sequence, 0.441 % on the schematic cell). A least-squares fit of
-the samples gave out[k+1] = 0.9913 in[k] + 0.0026 in[k+1]. The input track
-ran beside gfnap (1.92 fF, against 0.05 fF from iinn to gfnan), and xap
-beside gfnbp, so the next input reached the held gates.
+the samples gave out[k+1] = 0.9913 in[k] + 0.0026 in[k+1]. In the
+extraction of that layout (`signoff extract signoff/s2i_delay.toml
+s2i_delay`, same day) the input track ran beside gfnap (1.92 fF, against
+0.05 fF from iinn to gfnan), and xap beside gfnbp, so the next input
+reached the held gates. The capacitances below come from the same
+command on each layout.
 
 Each layout change below was run with the pattern bench at tt, and the
 later ones at ss_cold and ff_hot too, both sequences in one record, on the
@@ -448,8 +451,9 @@ extracted capacitors removed gave 0.203 % without the 183 couplings from
 a stored gate to any net but vss, vddc, vq and the other stored gates,
 0.109 % without only the 32 from a stored gate to its tap node, 0.879 %
 without the 52 to the drains, and 0.442 % without any extracted
-capacitor. The tap node floats once p1 (or p2) falls and drops by about
-0.17 V (0.21 V) with the path switches' charge, and the gate switches in the
+capacitor. In a copy of that tt run that saved the tap nodes, the tap
+node floats once p1 (or p2) falls and drops by about 0.17 V (0.21 V)
+with the path switches' charge, and the gate switches in the
 middle of the row ran their tap and stored-gate stubs 0.2 um apart for
 7 um, 1.5 to 2.2 fF a gate. Lifting the switches cut that to 0.35 to
 0.6 fF, equal on both sides. The last change took back about 5 to 10 fF
