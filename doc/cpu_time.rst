@@ -244,5 +244,6 @@ started at 636 s and ran for 838 s (335 s on 24 December 2026). The
 transmission deck at tt, run again with two runs side by side, took 151 s
 on the earlier extraction of the cell, against 96 s for the longest
 transmission run in the CI run of 24 December 2026 with eight, and 170 s
-on the present extraction. The aim stays open in signoff/pending as
-ci_time.
+on the present extraction. A second clean-clone run of the same day,
+after changes to the documents only, took 1822 s (spec check 1425 s,
+fault check 304 s). The aim stays open in signoff/pending as ci_time.
